@@ -1,0 +1,181 @@
+channel power-up and calibration by trim_sar in d_cosim
+
+* OPTIONS
+.option method=gear
+
+* PARAMETERS
+.param tclk=100n
+.param tramp=1u
+.param tstart=10.07u
+.param trow_off=10.0u
+.param trow_on=12.2u
+.param idark=5u
+
+* FORCE
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vlogic_supply vlogic 0 pwl(0 0 {tramp} {vlogic})
+vmid_source vmid_source 0 pwl(0 0 {tramp} {vdd/2})
+rvmid vmid_source vmid 200
+vsense vmid_channel vmid 0
+iref iref 0 pwl(0 0 {tramp} 5u)
+rref iref 0 100meg
+
+vclk clk_source 0 pulse(0 {vlogic} 0 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 0 1.5u 0 1.501u {vlogic})
+rrst rst_source rst_n 1k
+vstart start_source 0 pwl(0 0 {tstart} 0 {tstart + 1n} {vlogic})
+rstart start_source start 1k
+
+* column line, 750 Ohm and 2 pF in ten sections
+.subckt line near far
+r1 near n1 75
+c1 n1 0 200f
+r2 n1 n2 75
+c2 n2 0 200f
+r3 n2 n3 75
+c3 n3 0 200f
+r4 n3 n4 75
+c4 n4 0 200f
+r5 n4 n5 75
+c5 n5 0 200f
+r6 n5 n6 75
+c6 n6 0 200f
+r7 n6 n7 75
+c7 n7 0 200f
+r8 n7 n8 75
+c8 n8 0 200f
+r9 n8 n9 75
+c9 n9 0 200f
+r10 n9 far 75
+c10 far 0 200f
+.ends
+xline col colfar line
+
+* A row at exactly the dark level is selected before and after the
+* calibration, and every row is deselected during it.
+irow colfar 0 pwl(0 0 {tramp} {idark} {trow_off} {idark} {trow_off + 1n} 0
++ {trow_on} 0 {trow_on + 1n} {idark})
+rrow colfar 0 100meg
+
+* LOGIC
+.model sar_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/trim_sar.vvp"]
+.model logic_in adc_bridge in_low={vlogic/2} in_high={vlogic/2}
+.model logic_out dac_bridge out_low=0 out_high={vlogic}
+
+ain [clk rst_n start cmp] [clk_d rst_d start_d cmp_d] logic_in
+asar [clk_d rst_d start_d cmp_d] [cal_d strobe_d done_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_model
+aout [cal_d strobe_d done_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [cal_l strobe_l done_l code5_l code4_l code3_l code2_l code1_l code0_l] logic_out
+
+xbuf_cal cal_l 0 0 vlogic vlogic cal sky130_fd_sc_hd__buf_2
+xbuf_strobe strobe_l 0 0 vlogic vlogic strobe sky130_fd_sc_hd__buf_2
+xbuf_done done_l 0 0 vlogic vlogic done sky130_fd_sc_hd__buf_2
+xbuf5 code5_l 0 0 vlogic vlogic code5 sky130_fd_sc_hd__buf_2
+xbuf4 code4_l 0 0 vlogic vlogic code4 sky130_fd_sc_hd__buf_2
+xbuf3 code3_l 0 0 vlogic vlogic code3 sky130_fd_sc_hd__buf_2
+xbuf2 code2_l 0 0 vlogic vlogic code2 sky130_fd_sc_hd__buf_2
+xbuf1 code1_l 0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
+xbuf0 code0_l 0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
+cdone done 0 10f
+
+* DUT
+.include $ROOT/spice/channel.spice
+xdut col out vmid_channel iref code5 code4 code3 code2 code1 code0 cal strobe cmp
++ vdd vlogic 0 channel
+
+* SAVE
+.save v(vlogic) v(clk) v(start) v(cal) v(done) v(strobe) v(code5) v(code4) v(code3)
++ v(code2) v(code1) v(code0) i(vsense) v(out) v(vmid_channel)
+.save @m.xdut.xamp.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xamp.xmnd.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xamp.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xamp.xmpc3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmpc4.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xamp.xmpc5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmpc6.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xamp.xmpc7.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmpc8.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xamp.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xamp.xmnc3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmnc4.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xamp.xmnc5.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmnc6.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xamp.xmnc7.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmnc8.msky130_fd_pr__nfet_g5v0d10v5[id]
+
+* CONTROL
+.control
+set num_threads=1
+tran 1n 13.2u 0 1n
+linearize
+let last = length(time) - 1
+if last < 13200
+  echo "error: transient stopped early"
+  quit 1
+end
+
+* bench timing in 1 ns samples, as in the sources above
+let read_before_from = 9600
+let read_before_to = 9950
+let cal_from = 10000
+let cal_to = 12100
+let read_after_from = 12800
+let read_after_to = 13150
+
+* logic levels on the 1 ns grid
+let half = 0.5 * v(vlogic)[last]
+let start_high = v(start) gt half
+let done_high = v(done) gt half
+let strobe_high = v(strobe) gt half
+let strobe_rise = strobe_high[1,last] gt strobe_high[0,last - 1]
+let code = 32*(v(code5) gt half) + 16*(v(code4) gt half) + 8*(v(code3) gt half)
+let code = code + 4*(v(code2) gt half) + 2*(v(code1) gt half) + (v(code0) gt half)
+let iload = i(vsense)
+
+* read before the calibration, code 32
+let offset_before_ua = mean(iload[read_before_from,read_before_to]) * 1e6
+let code_before = code[read_before_to]
+
+* mirror ratios at the same time
+let ip_in = abs(@m.xdut.xamp.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id])
+let in_in = abs(@m.xdut.xamp.xmnd.msky130_fd_pr__nfet_g5v0d10v5[id])
+let ip_out = abs(@m.xdut.xamp.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let ip_out = ip_out + abs(@m.xdut.xamp.xmpc3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmpc4.msky130_fd_pr__pfet_g5v0d10v5[id])
+let ip_out = ip_out + abs(@m.xdut.xamp.xmpc5.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmpc6.msky130_fd_pr__pfet_g5v0d10v5[id])
+let ip_out = ip_out + abs(@m.xdut.xamp.xmpc7.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmpc8.msky130_fd_pr__pfet_g5v0d10v5[id])
+let in_out = abs(@m.xdut.xamp.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[id])
+let in_out = in_out + abs(@m.xdut.xamp.xmnc3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmnc4.msky130_fd_pr__nfet_g5v0d10v5[id])
+let in_out = in_out + abs(@m.xdut.xamp.xmnc5.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmnc6.msky130_fd_pr__nfet_g5v0d10v5[id])
+let in_out = in_out + abs(@m.xdut.xamp.xmnc7.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmnc8.msky130_fd_pr__nfet_g5v0d10v5[id])
+let ratio_p = mean(ip_out[read_before_from,read_before_to]) / mean(ip_in[read_before_from,read_before_to])
+let ratio_n = mean(in_out[read_before_from,read_before_to]) / mean(in_in[read_before_from,read_before_to])
+
+* calibration: start edge to done, in clock cycles
+let span = cal_to - cal_from + 1
+let start_index = cal_from + span * mean(1 - start_high[cal_from,cal_to])
+let done_index = cal_from + span * mean(1 - done_high[cal_from,cal_to])
+let cal_cycles = (done_index - start_index) / 100
+let strobes = mean(strobe_rise[cal_from,cal_to]) * span
+let code_final = code[read_after_to]
+
+* read after the calibration, with the row at exactly the dark level again
+let offset_ua = mean(iload[read_after_from,read_after_to]) * 1e6
+
+echo "offset_before_ua = $&offset_before_ua"
+echo "offset_ua = $&offset_ua"
+echo "code_before = $&code_before"
+echo "code_final = $&code_final"
+echo "cal_cycles = $&cal_cycles"
+echo "strobes = $&strobes"
+echo "ratio_p = $&ratio_p"
+echo "ratio_n = $&ratio_n"
+
+* out minus vmid in the middle of each strobe
+let vdiff = v(out) - v(vmid_channel)
+let k = cal_from
+let n = 0
+while k < cal_to
+  if strobe_rise[k] > 0
+    let sample_mv = vdiff[k + 25] * 1000
+    echo "strobe_vdiff_mv_$&n = $&sample_mv"
+    let n = n + 1
+  end
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,147 @@
+whole channel: power-up, calibration, then dark, mid and bright rows
+
+* OPTIONS
+.option method=gear
+
+* PARAMETERS
+.param tclk=100n
+.param tramp=1u
+.param tstart=10.07u
+.param vreset=1.33
+.param cpd=10f
+.param tread=12u
+.param trow=1u
+
+* FORCE
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vlogic_supply vlogic 0 pwl(0 0 {tramp} {vlogic})
+vmid_source vmid_source 0 pwl(0 0 {tramp} {vdd/2})
+rvmid vmid_source vmid 200
+vsense vmid_channel vmid 0
+iref iref 0 pwl(0 0 {tramp} 5u)
+rref iref 0 100meg
+vreset_level vrst 0 {vreset}
+
+vclk clk_source 0 pulse(0 {vlogic} 0 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 0 1.5u 0 1.501u {vlogic})
+rrst rst_source rst_n 1k
+vstart start_source 0 pwl(0 0 {tstart} 0 {tstart + 1n} {vlogic})
+rstart start_source start 1k
+
+* column line, 750 Ohm and 2 pF in ten sections
+.subckt line near far
+r1 near n1 75
+c1 n1 0 200f
+r2 n1 n2 75
+c2 n2 0 200f
+r3 n2 n3 75
+c3 n3 0 200f
+r4 n3 n4 75
+c4 n4 0 200f
+r5 n4 n5 75
+c5 n5 0 200f
+r6 n5 n6 75
+c6 n6 0 200f
+r7 n6 n7 75
+c7 n7 0 200f
+r8 n7 n8 75
+c8 n8 0 200f
+r9 n8 n9 75
+c9 n9 0 200f
+r10 n9 far 75
+c10 far 0 200f
+.ends
+xline col colfar line
+vpixel colfar pixels 0
+
+* PIXELS
+* Global reset to 2 us, exposure from 4 to 6 us, then the photodiodes hold.
+* Row selects come from 3.3 V drivers through the row line's 5 kOhm and 200 fF.
+vreset_row reset_drive 0 pwl(0 0 {tramp} {vdd} 2u {vdd} 2.001u 0)
+rreset_row reset_drive reset 5k
+creset_row reset 0 200f
+
+xdark_pixel pixels row_dark reset vrst diode_dark 0 pixel
+cpd_dark diode_dark 0 {cpd}
+xmid_pixel pixels row_mid reset vrst diode_mid 0 pixel
+cpd_mid diode_mid 0 {cpd}
+iph_mid diode_mid 0 pwl(0 0 4u 0 4.001u 2.6n 6u 2.6n 6.001u 0)
+xbright_pixel pixels row_bright reset vrst diode_bright 0 pixel
+cpd_bright diode_bright 0 {cpd}
+iph_bright diode_bright 0 pwl(0 0 4u 0 4.001u 10n 6u 10n 6.001u 0)
+
+* rows in the order dark, mid, bright, dark, bright, mid, dark, a microsecond each
+vrow_dark row_dark_drive 0 pwl(0 0 {tread} 0 {tread + 1n} {vdd} {tread + trow} {vdd} {tread + trow + 1n} 0
++ {tread + 3*trow} 0 {tread + 3*trow + 1n} {vdd} {tread + 4*trow} {vdd} {tread + 4*trow + 1n} 0
++ {tread + 6*trow} 0 {tread + 6*trow + 1n} {vdd})
+rrow_dark row_dark_drive row_dark 5k
+crow_dark row_dark 0 200f
+vrow_mid row_mid_drive 0 pwl(0 0 {tread + trow} 0 {tread + trow + 1n} {vdd} {tread + 2*trow} {vdd} {tread + 2*trow + 1n} 0
++ {tread + 5*trow} 0 {tread + 5*trow + 1n} {vdd} {tread + 6*trow} {vdd} {tread + 6*trow + 1n} 0)
+rrow_mid row_mid_drive row_mid 5k
+crow_mid row_mid 0 200f
+vrow_bright row_bright_drive 0 pwl(0 0 {tread + 2*trow} 0 {tread + 2*trow + 1n} {vdd} {tread + 3*trow} {vdd} {tread + 3*trow + 1n} 0
++ {tread + 4*trow} 0 {tread + 4*trow + 1n} {vdd} {tread + 5*trow} {vdd} {tread + 5*trow + 1n} 0)
+rrow_bright row_bright_drive row_bright 5k
+crow_bright row_bright 0 200f
+
+* LOGIC
+.model sar_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/trim_sar.vvp"]
+.model logic_in adc_bridge in_low={vlogic/2} in_high={vlogic/2}
+.model logic_out dac_bridge out_low=0 out_high={vlogic}
+
+ain [clk rst_n start cmp] [clk_d rst_d start_d cmp_d] logic_in
+asar [clk_d rst_d start_d cmp_d] [cal_d strobe_d done_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_model
+aout [cal_d strobe_d done_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [cal_l strobe_l done_l code5_l code4_l code3_l code2_l code1_l code0_l] logic_out
+
+xbuf_cal cal_l 0 0 vlogic vlogic cal sky130_fd_sc_hd__buf_2
+xbuf_strobe strobe_l 0 0 vlogic vlogic strobe sky130_fd_sc_hd__buf_2
+xbuf_done done_l 0 0 vlogic vlogic done sky130_fd_sc_hd__buf_2
+xbuf5 code5_l 0 0 vlogic vlogic code5 sky130_fd_sc_hd__buf_2
+xbuf4 code4_l 0 0 vlogic vlogic code4 sky130_fd_sc_hd__buf_2
+xbuf3 code3_l 0 0 vlogic vlogic code3 sky130_fd_sc_hd__buf_2
+xbuf2 code2_l 0 0 vlogic vlogic code2 sky130_fd_sc_hd__buf_2
+xbuf1 code1_l 0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
+xbuf0 code0_l 0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
+cdone done 0 10f
+
+* DUT
+.include $ROOT/spice/channel.spice
+xdut col out vmid_channel iref code5 code4 code3 code2 code1 code0 cal strobe cmp
++ vdd vlogic 0 channel
+
+* SAVE
+.save v(vlogic) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ i(vsense) i(vpixel)
+
+* CONTROL
+.control
+set num_threads=1
+set wr_singlescale
+tran 1n 19.2u 0 1n
+linearize
+let last = length(time) - 1
+if last < 19200
+  echo "error: transient stopped early"
+  quit 1
+end
+let half = 0.5 * v(vlogic)[last]
+let code = 32*(v(code5) gt half) + 16*(v(code4) gt half) + 8*(v(code3) gt half)
+let code = code + 4*(v(code2) gt half) + 2*(v(code1) gt half) + (v(code0) gt half)
+let code_final = code[last]
+let done_final = v(done)[last] gt half
+let ipixel = i(vpixel)
+let iload = i(vsense)
+let dark_ua = mean(ipixel[12800,12990]) * 1e6
+let mid_ua = mean(ipixel[13800,13990]) * 1e6
+let bright_ua = mean(ipixel[14800,14990]) * 1e6
+echo "code_final = $&code_final"
+echo "done_final = $&done_final"
+echo "pixel_dark_ua = $&dark_ua"
+echo "pixel_mid_ua = $&mid_ua"
+echo "pixel_bright_ua = $&bright_ua"
+wrdata channel.txt ipixel iload
+.endc
+.end

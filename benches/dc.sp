@@ -1,0 +1,163 @@
+* amp dc transfer and operating point
+
+* OPTIONS
+.option gmin=1e-15
+
+* PARAMETERS
+.param iq=5u
+
+* FORCE
+vdd vdd 0 {vdd}
+vmidsrc vmidsrc 0 {vdd/2}
+rmid vmidsrc vmid 200
+iref iref 0 {iq}
+rref iref 0 100meg
+* trim code 32 and the calibration idle, as the logic's buffers hold them
+vlogic_supply vlogic 0 {vlogic}
+vcode5 code5_source 0 {vlogic}
+rcode5 code5_source code5 1k
+vcode4 code4_source 0 0
+rcode4 code4_source code4 1k
+vcode3 code3_source 0 0
+rcode3 code3_source code3 1k
+vcode2 code2_source 0 0
+rcode2 code2_source code2 1k
+vcode1 code1_source 0 0
+rcode1 code1_source code1 1k
+vcode0 code0_source 0 0
+rcode0 code0_source code0 1k
+vcal cal_source 0 0
+rcal cal_source cal 1k
+vstrobe strobe_source 0 0
+rstrobe strobe_source strobe 1k
+
+* column line, 750 Ohm and 2 pF in ten sections
+.subckt line near far
+r1 near n1 75
+c1 n1 0 200f
+r2 n1 n2 75
+c2 n2 0 200f
+r3 n2 n3 75
+c3 n3 0 200f
+r4 n3 n4 75
+c4 n4 0 200f
+r5 n4 n5 75
+c5 n5 0 200f
+r6 n5 n6 75
+c6 n6 0 200f
+r7 n6 n7 75
+c7 n7 0 200f
+r8 n7 n8 75
+c8 n8 0 200f
+r9 n8 n9 75
+c9 n9 0 200f
+r10 n9 far 75
+c10 far 0 200f
+.ends
+xline col colfar line
+
+* pixel: the dark level plus iin, both drawn from the far end
+ipix colfar 0 {iq}
+iin colfar 0 0
+rpix colfar 0 100meg
+
+* DUT
+.include $ROOT/spice/channel.spice
+xdut col out vmid_channel iref code5 code4 code3 code2 code1 code0 cal strobe cmp
++ vdd vlogic 0 channel
+vsense vmid_channel vmid 0
+ccmp cmp 0 5f
+
+* CONTROL
+.control
+set num_threads=1
+set wr_singlescale
+
+let margin_min = 1
+let points = vector(3)
+let points[0] = 0
+let points[1] = -5e-6
+let points[2] = 5e-6
+let k = 0
+while k < 3
+  let value = points[k]
+  alter iin dc = $&value
+  op
+  if k = 0
+    set suffix = ""
+  end
+  if k = 1
+    set suffix = "_neg"
+  end
+  if k = 2
+    set suffix = "_pos"
+  end
+  let vgn = v(xdut.vgn)
+  let vgp = v(xdut.xamp.vgp)
+  let vcol = v(col)
+  echo "vg_n_in$suffix = $&vgn"
+  echo "vg_p_in$suffix = $&vgp"
+  echo "vcol$suffix = $&vcol"
+  let vdp = abs(@m.xdut.xamp.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vds])
+  let vup = abs(@m.xdut.xamp.xmpu1.msky130_fd_pr__pfet_g5v0d10v5[vds])
+  let vdn = @m.xdut.xamp.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let vun = @m.xdut.xamp.xmnu1.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  echo "vds_diode_p$suffix = $&vdp"
+  echo "vds_unit_p$suffix = $&vup"
+  echo "vds_diode_n$suffix = $&vdn"
+  echo "vds_unit_n$suffix = $&vun"
+  let iup = @m.xdut.xamp.xmni.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let ilow = abs(@m.xdut.xamp.xmpi.msky130_fd_pr__pfet_g5v0d10v5[id])
+  let iup_ua = iup*1e6
+  let ilow_ua = ilow*1e6
+  echo "i_upper_ua$suffix = $&iup_ua"
+  echo "i_lower_ua$suffix = $&ilow_ua"
+
+  let worst = 1
+  foreach dev xmni xmnr xmnci xmnd xmnu1 xmnu2 xmnu3 xmnu4 xmnu5 xmnu6 xmnu7 xmnu8 xmnc1 xmnc2 xmnc3 xmnc4 xmnc5 xmnc6 xmnc7 xmnc8
+    let m = @m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    if m < worst
+      let worst = m
+      set worstdev = $dev
+    end
+  end
+  foreach dev xmpi xmpr xmpci xmpd xmpu1 xmpu2 xmpu3 xmpu4 xmpu5 xmpu6 xmpu7 xmpu8 xmpc1 xmpc2 xmpc3 xmpc4 xmpc5 xmpc6 xmpc7 xmpc8
+    let m = abs(@m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    if m < worst
+      let worst = m
+      set worstdev = $dev
+    end
+  end
+  let worst_mv = worst*1000
+  echo "vds_margin_mv$suffix = $&worst_mv"
+  echo "worst device$suffix: $worstdev"
+  if worst < margin_min
+    let margin_min = worst
+  end
+  destroy all
+  let k = k + 1
+end
+let margin_mv = margin_min*1000
+echo "vds_margin_min_mv = $&margin_mv"
+
+save i(vsense)
+alter iin dc = 0
+dc iin -5u 5u 0.25u
+let iload = i(vsense)
+wrdata dc.txt iload
+
+* own line fit, for iteration only
+let x = vector(41)*0.25e-6 - 5e-6
+let y = iload
+let mx = mean(x)
+let my = mean(y)
+let slope = (mean(x*y) - mx*my)/(mean(x*x) - mx*mx)
+let offset = my - slope*mx
+let residue = abs(y - offset - slope*x)
+let worst_pct = vecmax(residue)/40e-6*100
+let offset_ua = offset*1e6
+echo "dev_gain = $&slope"
+echo "dev_linearity_pct = $&worst_pct"
+echo "dev_offset_ua = $&offset_ua"
+.endc
+.end

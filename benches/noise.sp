@@ -1,0 +1,113 @@
+* input-referred noise of the load current at zero input
+
+* OPTIONS
+.option gmin=1e-15
+
+* PARAMETERS
+.param iq=5u
+
+* FORCE
+vdd vdd 0 {vdd}
+vmidsrc vmidsrc 0 {vdd/2}
+rmid vmidsrc vmid 200
+iref iref 0 {iq}
+rref iref 0 100meg
+* trim code 32 and the calibration idle, as the logic's buffers hold them
+vlogic_supply vlogic 0 {vlogic}
+vcode5 code5_source 0 {vlogic}
+rcode5 code5_source code5 1k
+vcode4 code4_source 0 0
+rcode4 code4_source code4 1k
+vcode3 code3_source 0 0
+rcode3 code3_source code3 1k
+vcode2 code2_source 0 0
+rcode2 code2_source code2 1k
+vcode1 code1_source 0 0
+rcode1 code1_source code1 1k
+vcode0 code0_source 0 0
+rcode0 code0_source code0 1k
+vcal cal_source 0 0
+rcal cal_source cal 1k
+vstrobe strobe_source 0 0
+rstrobe strobe_source strobe 1k
+
+* column line, 750 Ohm and 2 pF in ten sections
+.subckt line near far
+r1 near n1 75
+c1 n1 0 200f
+r2 n1 n2 75
+c2 n2 0 200f
+r3 n2 n3 75
+c3 n3 0 200f
+r4 n3 n4 75
+c4 n4 0 200f
+r5 n4 n5 75
+c5 n5 0 200f
+r6 n5 n6 75
+c6 n6 0 200f
+r7 n6 n7 75
+c7 n7 0 200f
+r8 n7 n8 75
+c8 n8 0 200f
+r9 n8 n9 75
+c9 n9 0 200f
+r10 n9 far 75
+c10 far 0 200f
+.ends
+xline col colfar line
+
+* noiseless drive, no resistor beside the sources
+ipix colfar 0 {iq}
+iin 0 colfar dc 0 ac 1
+
+* DUT
+.include $ROOT/spice/channel.spice
+xdut col out vmid_channel iref code5 code4 code3 code2 code1 code0 cal strobe cmp
++ vdd vlogic 0 channel
+vsense vmid_channel vmid 0
+ccmp cmp 0 5f
+hsense sense 0 vsense 1
+
+* CONTROL
+.control
+set num_threads=1
+noise v(sense) iin dec 20 10 20meg 1
+setplot noise2
+let in_rms = inoise_total*1e9
+echo "in_rms_na = $&in_rms"
+
+* GROUPS
+let part = inoise_total.m.xdut.xamp.xmni.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xamp.xmpi.msky130_fd_pr__pfet_g5v0d10v5^2
+let group = sqrt(part)*1e9
+echo "noise_in_dev_na = $&group"
+
+let part = inoise_total.m.xdut.xamp.xmnr.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xamp.xmpr.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total_r.xdut.xamp.xrb.rbody^2 + inoise_total.m.xdut.xbias.xmprep.msky130_fd_pr__pfet_g5v0d10v5^2
+let group = sqrt(part)*1e9
+echo "noise_replica_na = $&group"
+
+let part = inoise_total.m.xdut.xamp.xmpd.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xamp.xmpci.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total_r.xdut.xamp.xrp.rbody^2
+foreach dev xmpu1 xmpu2 xmpu3 xmpu4 xmpu5 xmpu6 xmpu7 xmpu8 xmpc1 xmpc2 xmpc3 xmpc4 xmpc5 xmpc6 xmpc7 xmpc8
+  let part = part + inoise_total.m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_g5v0d10v5^2
+end
+let group = sqrt(part)*1e9
+echo "noise_mirror_p_na = $&group"
+
+let part = inoise_total.m.xdut.xamp.xmnd.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xamp.xmnci.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total_r.xdut.xamp.xrn.rbody^2
+foreach dev xmnu1 xmnu2 xmnu3 xmnu4 xmnu5 xmnu6 xmnu7 xmnu8 xmnc1 xmnc2 xmnc3 xmnc4 xmnc5 xmnc6 xmnc7 xmnc8
+  let part = part + inoise_total.m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_g5v0d10v5^2
+end
+let group = sqrt(part)*1e9
+echo "noise_mirror_n_na = $&group"
+
+let part = inoise_total.m.xdut.xdark.xmps.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xdark.xmpsc.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xdark.xmpcol.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmpref.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmprefc.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total_r.xdut.xbias.xrf.rbody^2
+let group = sqrt(part)*1e9
+echo "noise_dark_na = $&group"
+
+let part = inoise_total.m.xdut.xbias.xmpcp.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmncp.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmpcn.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmncn.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmpbn.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmnbn.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmpbc.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmnbc.msky130_fd_pr__nfet_g5v0d10v5^2
+let group = sqrt(part)*1e9
+echo "noise_cascode_bias_na = $&group"
+
+let group = inoise_total_r.xdut.xload.xr1.rbody*1e9
+echo "noise_load_na = $&group"
+.endc
+.end

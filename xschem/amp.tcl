@@ -1,0 +1,79 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [info script]] .. scripts schematic.tcl]
+
+# SIZES
+set p_unit {11 2.4}
+set p_cascode {13 1}
+set n_unit {4.8 2.5}
+set n_cascode {6 1}
+set n_input {45 1}
+set p_input {75 1}
+set mim_side 32
+
+schematic::begin amp
+
+# PORTS
+schematic::port col left
+schematic::port out right
+schematic::port vgn left
+schematic::port vcp left
+schematic::port vcn left
+schematic::port vdd top
+schematic::port vss bottom
+
+schematic::text "column load includes the n-well and deep n-well of the input devices"
+
+# PMOS HALF, INPUT SIDE
+schematic::nmos MNI ap vgn col col {*}$n_input -note "near weak inversion for gm, p-well on col"
+schematic::pmos MPCI ap vcp xp vdd {*}$p_cascode -note "input-side cascode as in the array"
+schematic::pmos MPD xp gp vdd vdd {*}$p_unit -note "unit, gm/Id 8 and 26 um2 for matching"
+schematic::res RP ap gp vss 1 400 -note "compensation, see notes"
+schematic::row
+
+# PMOS OUTPUT MIRROR, 8 UNITS
+for {set k 1} {$k <= 8} {incr k} {
+    schematic::pmos MPU$k yp$k gp vdd vdd {*}$p_unit -note [expr {$k == 1 ? "unit" : ""}]
+}
+schematic::row
+for {set k 1} {$k <= 8} {incr k} {
+    schematic::pmos MPC$k out vcp yp$k vdd {*}$p_cascode -note [expr {$k == 1 ? "unit cascode" : ""}]
+}
+schematic::row
+
+# NMOS HALF, INPUT SIDE
+schematic::pmos MPI an vgp col col {*}$p_input -note "near weak inversion for gm, n-well on col"
+schematic::nmos MNCI an vcn xn vss {*}$n_cascode -note "input-side cascode as in the array"
+schematic::nmos MND xn gn vss vss {*}$n_unit -note "unit, gm/Id 8 and 12 um2 for matching"
+schematic::res RN an gn vss 1 330 -note "compensation, see notes"
+schematic::row
+
+# NMOS OUTPUT MIRROR, 8 UNITS
+for {set k 1} {$k <= 8} {incr k} {
+    schematic::nmos MNU$k yn$k gn vss vss {*}$n_unit -note [expr {$k == 1 ? "unit" : ""}]
+}
+schematic::row
+for {set k 1} {$k <= 8} {incr k} {
+    schematic::nmos MNC$k out vcn yn$k vss {*}$n_cascode -note [expr {$k == 1 ? "unit cascode" : ""}]
+}
+schematic::row
+
+# INPUT GATE REPLICA
+schematic::nmos MNR vgn vgn repm repm {*}$n_input -note "replica of MNI"
+schematic::pmos MPR vgp vgp repm repm {*}$p_input -note "replica of MPI"
+schematic::res RB vgp vss vss 1 210 -note "sets vgp, column near 1.4 V"
+schematic::mim CGN vgn vss $mim_side $mim_side -note "keeps replica noise off the input gates"
+schematic::mim CGP vgp vss $mim_side $mim_side -note "keeps replica noise off the input gates"
+schematic::row
+
+# WIRE LOAD
+foreach {net value} {col 150f ap 10f gp 20f xp 2f an 10f gn 15f xn 2f out 20f vgn 5f vgp 5f repm 2f} {
+    schematic::load CW$net $net $value
+}
+for {set k 1} {$k <= 8} {incr k} {
+    schematic::load CWyp$k yp$k 1f
+}
+for {set k 1} {$k <= 8} {incr k} {
+    schematic::load CWyn$k yn$k 1f
+}
+
+schematic::write [lindex $argv 0]

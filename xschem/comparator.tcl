@@ -1,0 +1,75 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [info script]] .. scripts schematic.tcl]
+
+schematic::begin comparator -columns 6 -pitch {260 200}
+schematic::port inp left
+schematic::port inn left
+schematic::port strobe left
+schematic::port en left
+schematic::port q right
+schematic::port vdd left
+schematic::port ibias left
+schematic::port vss left
+schematic::pmos MEP enb en vdd vdd 1 0.5
+schematic::nmos MEN enb en vss vss 1 0.5
+schematic::pmos MPD pbias pbias vdd vdd 4 4 -note "diode for 2 uA from ibias"
+schematic::pmos MPS ibias enb pbias vdd 4 0.5 -note "opens ibias in read mode"
+schematic::pmos MPU pbias en vdd vdd 1 0.5 -note "holds mirror off"
+schematic::pmos MPM ncas pbias vdd vdd 4 4 -note "2 uA into the stack"
+schematic::nmos MNC ncas ncas nbias vss 10 1 -note "cascode gate one VGS up"
+schematic::nmos MND nbias nbias vss vss 2 4 -note "tail mirror diode"
+schematic::nmos MNO nbias enb vss vss 1 0.5
+schematic::nmos MKC vss ncas vss vss 3 3 -note "holds ncas against kickback"
+schematic::nmos MKB vss nbias vss vss 2 2 -note "holds nbias against kickback"
+schematic::nmos MNT tail nbias vss vss 10 4 -note "5x mirror, 10 uA tail"
+schematic::nmos MIP dp inp tail vss 36 2 -note "72 um2 for 1.4 mV sigma"
+schematic::nmos MIN dn inn tail vss 36 2 -note "72 um2 for 1.4 mV sigma"
+schematic::nmos MCP outm ncas dp vss 10 1 -note "cascode keeps kickback off inp"
+schematic::nmos MCN outp ncas dn vss 10 1 -note "cascode keeps kickback off inn"
+schematic::pmos MLA outm outm vdd vdd 4 4 -note "long load for low offset"
+schematic::pmos MLB outp outp vdd vdd 4 4 -note "long load for low offset"
+schematic::pmos MXA outm outp vdd vdd 2 4 -note "half of diode for gain"
+schematic::pmos MXB outp outm vdd vdd 2 4 -note "half of diode for gain"
+schematic::nmos MST satail strobe vss vss 4 0.5
+schematic::nmos MS1 int1 outp satail vss 4 0.5 -note "offset divided by preamp gain"
+schematic::nmos MS2 int2 outm satail vss 4 0.5 -note "offset divided by preamp gain"
+schematic::nmos MS3 xo1 xo2 int1 vss 2 0.5
+schematic::nmos MS4 xo2 xo1 int2 vss 2 0.5
+schematic::pmos MS5 xo1 xo2 vdd vdd 2 0.5
+schematic::pmos MS6 xo2 xo1 vdd vdd 2 0.5
+schematic::pmos MR1 xo1 strobe vdd vdd 1 0.5
+schematic::pmos MR2 xo2 strobe vdd vdd 1 0.5
+schematic::pmos MR3 int1 strobe vdd vdd 1 0.5
+schematic::pmos MR4 int2 strobe vdd vdd 1 0.5
+schematic::pmos MIS1 set xo1 vdd vdd 1 0.5 -note "equal loads on both latch outputs"
+schematic::nmos MIS2 set xo1 vss vss 1 0.5
+schematic::pmos MIR1 rst xo2 vdd vdd 1 0.5 -note "equal loads on both latch outputs"
+schematic::nmos MIR2 rst xo2 vss vss 1 0.5
+schematic::pmos MQP1 qy rst vdd vdd 2 0.5
+schematic::pmos MQP2 q qb qy vdd 2 0.5
+schematic::nmos MQN1 q rst vss vss 1 0.5
+schematic::nmos MQN2 q qb vss vss 1 0.5
+schematic::pmos MBP1 qby set vdd vdd 2 0.5
+schematic::pmos MBP2 qb q qby vdd 2 0.5
+schematic::nmos MBN1 qb set vss vss 1 0.5
+schematic::nmos MBN2 qb q vss vss 1 0.5
+schematic::load CWENB enb 2f -to vss
+schematic::load CWPBIAS pbias 2f -to vss
+schematic::load CWNCAS ncas 2f -to vss
+schematic::load CWNBIAS nbias 2f -to vss
+schematic::load CWTAIL tail 2f -to vss
+schematic::load CWDP dp 1f -to vss
+schematic::load CWDN dn 1f -to vss
+schematic::load CWOUTM outm 2f -to vss
+schematic::load CWOUTP outp 2f -to vss
+schematic::load CWSATAIL satail 1f -to vss
+schematic::load CWINT1 int1 1f -to vss
+schematic::load CWINT2 int2 1f -to vss
+schematic::load CWXO1 xo1 2f -to vss
+schematic::load CWXO2 xo2 2f -to vss
+schematic::load CWQB qb 1f -to vss
+schematic::load CWSET set 1f -to vss
+schematic::load CWRST rst 1f -to vss
+schematic::load CWQY qy 1f -to vss
+schematic::load CWQBY qby 1f -to vss
+schematic::write [lindex $argv 0]
