@@ -145,11 +145,13 @@ let in_out = in_out + abs(@m.xdut.xamp.xmnc7.msky130_fd_pr__nfet_g5v0d10v5[id]) 
 let ratio_p = mean(ip_out[read_before_from,read_before_to]) / mean(ip_in[read_before_from,read_before_to])
 let ratio_n = mean(in_out[read_before_from,read_before_to]) / mean(in_in[read_before_from,read_before_to])
 
-* calibration: start edge to done, in clock cycles
+* calibration: clock edges from the one that sees start to the one that raises done
 let span = cal_to - cal_from + 1
 let start_index = cal_from + span * mean(1 - start_high[cal_from,cal_to])
 let done_index = cal_from + span * mean(1 - done_high[cal_from,cal_to])
-let cal_cycles = (done_index - start_index) / 100
+let launch_edge = floor(start_index / 100) + 1
+let done_edge = floor(done_index / 100)
+let cal_cycles = done_edge - launch_edge + 1
 let strobes = mean(strobe_rise[cal_from,cal_to]) * span
 let code_final = code[read_after_to]
 

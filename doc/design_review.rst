@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had only the
 specification, the plan and the locked limits, and a second reading of the
 plan followed. Each finding below names its failing case, its severity, the
-fix that the design carries, and the run that covers it. Runs are named by
-bench and corner as ``signoff sim signoff/channel.toml BENCH --corner tt``;
-a run marked *corners* is still to come and stands in ``signoff/pending``.
+fix that the design carries, and the run that covers it. Every figure below comes from
+the schematic netlists, in ``signoff run signoff/channel.toml`` unless
+another run is named. What is still open stands in ``signoff/pending``.
 
 First review
 ------------
@@ -26,26 +26,27 @@ First review
      - serious
      - each input device and its replica in its own well tied to the
        column, wide input devices near weak inversion
-     - ``dc`` at tt prints both gate lines, the column voltage and the
-       smallest VDS minus Vdsat; ``startup`` at tt; ss_cold and ff_cold
-       are *corners*
+     - ``dc`` at tt: gate lines 2.145 V and 0.348 V, column 1.370 V,
+       smallest VDS minus Vdsat 110 mV at +5 uA; ``startup`` at every
+       corner (4.23 to 4.81 uA); at ss_cold the column rests at 1.56 V and
+       settling misses, which is listed
    * - DR2
      - 30 mismatch samples with 10/1 and 20/1 mirror units give 2.2 uA
        sigma before trim, past the DAC's range in one sample of 30
      - serious
      - mirror units near gm/Id of 8 /V, about 26 um2 (P) and 12 um2 (N)
-     - ``cal`` with 30 samples prints offset_before_ua and each half's
-       mirror ratio per sample; ``ac`` at ss_hot on the same sizes is
-       *corners*
+     - ``cal`` with 30 samples at tt: offset before trim has 1.33 uA
+       sigma, worst -3.04 uA, and ratio_p, ratio_n are printed per sample;
+       ``ac`` at ss_hot on the same sizes gives 7.63 MHz
    * - DR3
      - StrongARM kickback of 12 to 40 fC dips out by 20 to 67 mV and the
        SAR settles 1 to 3 uA off
      - serious
      - preamplifier of 5 V devices ahead of the StrongARM, biased only
        during calibration
-     - ``comparator`` at tt (trip point in 0.25 mV steps, kickback on out
-       through 20 kOhm); ``cal`` at tt against the static code sweep of
-       ``dac``; ss_cold is *corners*
+     - ``comparator`` at every corner: trip point within 0.002 mV of zero,
+       kickback at most 0.40 mV (row kickback); the comparison of the cal
+       code with a static code sweep is not built yet and is listed
    * - DR4
      - ss_hot at +5 uA: 24.1 kOhm load, out spans 0.51 to 2.49 V, array
        cascodes leave saturation
@@ -53,52 +54,61 @@ First review
      - 0.5 V per array and cascode at 65 uA and 125 C, cascode bias that
        tracks Vdsat, the same for the DAC
      - ``dc`` prints the smallest VDS minus Vdsat at -5, 0 and +5 uA;
-       ``dac`` prints the output resistance over vmid plus or minus 1 V;
-       ss_hot is *corners*
+       ``dac`` gives at least 257 MOhm over vmid plus or minus 1 V (row
+       dac_output_resistance); at ss_hot the output cascodes still leave
+       saturation and linearity misses (0.655 %), which is listed
    * - DR5
      - simple mirrors: diode at VGS, units near 0.25 V, the N ratio loses
        3.5 to 4.3 % to channel-length modulation
      - serious
      - wide-swing cascode mirrors on the input side too, compensation
        resistor between input node and gate line
-     - ``dc`` prints the VDS of the diode and of one unit in each half;
-       ``cal`` prints offset_before_ua
+     - ``dc`` at tt: diode and unit VDS 0.413 and 0.415 V (P), 0.386 and
+       0.388 V (N); ``cal`` without mismatch gives -0.01 to 0.19 uA before
+       trim over the four corners
    * - DR6
      - level_up at 1.6 V logic against 3.6 V, -40 C, fs skew does not flip
      - serious
      - pull-downs with 1.5 times the strength needed at that point
-     - ``shifters`` at tt; the fs crossing run is *corners*
+     - ``shifters`` at every corner, 1.75 ns at worst (row
+       level_up_delay); one run by hand at fs, 1.6 V logic, 3.6 V and
+       -40 C gave 1.19 ns, and the pull-down still flipped at an eighth of
+       its width; the crossing runs as a set are listed
    * - DR7
      - MSB strobe 100 to 200 ns after the full-scale step that cal makes
      - minor
      - trim_sar waits three clocks before the first trial, 17 cycles in all
-     - ``sar`` and ``cal`` at tt print the strobe times and out minus vmid
-       at each strobe
+     - ``cal`` at every corner prints out minus vmid at each strobe (1.9 to
+       2.7 mV at the first trial, code 32); these are not yet compared with
+       the settled value for each code; ``sar`` gives 17 cycles at every
+       corner (row sar_cycles)
    * - DR8
      - a fully-on nfet_g5v0d10v5 gets negative thermal noise, the estimate
        left out the arrays and the dark source
      - minor
      - noiseless bench source at the column, PMOS switches on in read mode,
        contributions listed
-     - ``noise`` at tt prints in_rms_na and each device group's part
+     - ``noise`` at tt: 12.3 nA rms, of which the input devices 6.8, the
+       N mirror 8.4, the P mirror 4.4, the dark source 1.8 nA
    * - DR9
      - the whole-channel error allowance added to 5.2 % against 5 %
      - minor
      - the whole-channel rows judge settling to 0.1 % after real row
        changes; the measure fails below half of 8 times the input step
-     - ``channel`` at tt; the settling measure's tests (dead and inverted
-       channel cases)
+     - ``channel`` at tt, 251 ns; the settling measure's tests include a
+       dead and an inverted channel, which must fail
    * - DR10
      - a fault on a row with mismatch samples reruns 34 times
      - minor
      - faults aim at the ``dc`` bench, the logic bench and LVS
-     - the run times in ``build/signoff/channel/report.json``
+     - the single fault (amp_unit_gate) aims at the gain row; the whole
+       sign-off took 4 min 23 s on 8 cores
    * - DR11
      - 10/1 and 20/1 input devices give 6.2 kOhm and a 10 MHz input pole
      - minor
      - wide input devices near weak inversion, 0.45 pF at the column
-     - ``ac`` at tt prints the input impedance at 1 MHz; ss_hot is
-       *corners*
+     - ``ac`` at tt: 5.9 kOhm at 1 MHz, above the 4.5 kOhm planned, yet
+       the bandwidth is 7.63 MHz at ss_hot
 
 Second reading
 --------------
@@ -118,7 +128,8 @@ Second reading
      - serious
      - offset_ua is read after done, with cal low and exactly 5 uA sunk
        from the column; the dark source is sized for about 0.2 % sigma
-     - ``cal`` at tt and in the 30-sample run
+     - ``cal`` in the 30-sample run at tt (worst -0.535 uA) and at every
+       corner without mismatch (row offset_corners)
    * - R2
      - the amplifier rows hold only on schematic transistors, while the
        drawn arrays add capacitance to out and to the gate lines
@@ -132,5 +143,5 @@ Second reading
      - serious
      - calibration begins only on a rising edge of start, and done stays
        high until the next one
-     - ``sar`` at tt holds start high past done; the logic bench case is
-       not built yet and is listed
+     - ``sar`` at every corner holds start high 2.3 us past done (row
+       sar_restart); the logic bench case is not built yet and is listed
