@@ -33,6 +33,7 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l16 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l19 sig_type=std_logic lab=vss}
+T {copy of the sink reference, 2.5 uA} 830 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 160 0 0 {name=MPBN W=8.5 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l21 sig_type=std_logic lab=vbp}
@@ -50,6 +51,7 @@ C {devices/lab_pin.sym} 420 130 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l29 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 420 190 0 0 {name=l30 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l31 sig_type=std_logic lab=vdd}
+T {half current} 430 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 160 0 0 {name=MNCN W=1 L=6 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l32 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l33 sig_type=std_logic lab=vcn}
@@ -67,6 +69,7 @@ C {devices/lab_pin.sym} 1020 130 0 0 {name=l40 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 980 160 0 0 {name=l41 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1020 190 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 160 0 0 {name=l43 sig_type=std_logic lab=vss}
+T {copy of the sink reference, 2.5 uA} 1030 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 320 0 0 {name=MPREP W=17 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l45 sig_type=std_logic lab=vbp}

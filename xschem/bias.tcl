@@ -25,16 +25,16 @@ schematic::pmos MPREF xr vbp vdd vdd {*}$p_reference -note "strong inversion, ma
 schematic::pmos MPREFC iref vbpc xr vdd {*}$p_reference_cascode -note "cascode as in the dark source"
 schematic::res RF iref vbp vss 1 300 -note "filters reference noise off the gate line"
 schematic::pmos MPBC vbpc vbpc vdd vdd 1.5 9 -note "long for a low cascode gate"
-schematic::nmos MNBC vbpc vbn vss vss 5 4
+schematic::nmos MNBC vbpc vbn vss vss 5 4 -note "copy of the sink reference, 2.5 uA"
 schematic::row
 
 # SINK REFERENCE AND AMPLIFIER CASCODE GATES
 schematic::pmos MPBN vbn vbp vdd vdd {*}$p_half -note "half current"
 schematic::nmos MNBN vbn vbn vss vss 5 4 -note "sink reference, 2.5 uA"
-schematic::pmos MPCN vcn vbp vdd vdd {*}$p_half
+schematic::pmos MPCN vcn vbp vdd vdd {*}$p_half -note "half current"
 schematic::nmos MNCN vcn vcn vss vss 1 6 -note "VGS of the cascode plus unit margin"
 schematic::pmos MPCP vcp vcp vdd vdd 2 5.5 -note "VSG of the cascode plus unit margin"
-schematic::nmos MNCP vcp vbn vss vss 5 4
+schematic::nmos MNCP vcp vbn vss vss 5 4 -note "copy of the sink reference, 2.5 uA"
 schematic::row
 
 # BRANCH CURRENTS

@@ -10,11 +10,13 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {en inverter, minimum size} 30 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 0 0 0 {name=MEN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {en inverter, minimum size} 290 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MPD W=4 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=pbias}
@@ -56,6 +58,7 @@ C {devices/lab_pin.sym} 540 170 0 0 {name=l33 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l34 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {holds tail off in read mode} 550 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 200 0 0 {name=MKC W=3 L=3 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l38 sig_type=std_logic lab=ncas}
@@ -127,6 +130,7 @@ C {devices/lab_pin.sym} 540 570 0 0 {name=l81 sig_type=std_logic lab=satail}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l82 sig_type=std_logic lab=strobe}
 C {devices/lab_pin.sym} 540 630 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 600 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {StrongARM tail, 4 um for a fast decision} 550 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 600 0 0 {name=MS1 W=4 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 570 0 0 {name=l85 sig_type=std_logic lab=int1}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l86 sig_type=std_logic lab=outp}
@@ -144,41 +148,49 @@ C {devices/lab_pin.sym} 1320 570 0 0 {name=l93 sig_type=std_logic lab=xo1}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l94 sig_type=std_logic lab=xo2}
 C {devices/lab_pin.sym} 1320 630 0 0 {name=l95 sig_type=std_logic lab=int1}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {latch NMOS pair} 1330 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 800 0 0 {name=MS4 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l97 sig_type=std_logic lab=xo2}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l98 sig_type=std_logic lab=xo1}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l99 sig_type=std_logic lab=int2}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {latch NMOS pair} 30 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 800 0 0 {name=MS5 W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 770 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 800 0 0 {name=l102 sig_type=std_logic lab=xo2}
 C {devices/lab_pin.sym} 280 830 0 0 {name=l103 sig_type=std_logic lab=xo1}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l104 sig_type=std_logic lab=vdd}
+T {latch PMOS pair} 290 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 800 0 0 {name=MS6 W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 770 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l106 sig_type=std_logic lab=xo1}
 C {devices/lab_pin.sym} 540 830 0 0 {name=l107 sig_type=std_logic lab=xo2}
 C {devices/lab_pin.sym} 540 800 0 0 {name=l108 sig_type=std_logic lab=vdd}
+T {latch PMOS pair} 550 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 800 0 0 {name=MR1 W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 770 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l110 sig_type=std_logic lab=strobe}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l111 sig_type=std_logic lab=xo1}
 C {devices/lab_pin.sym} 800 800 0 0 {name=l112 sig_type=std_logic lab=vdd}
+T {reset to vdd while strobe is low} 810 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 800 0 0 {name=MR2 W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1060 770 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l114 sig_type=std_logic lab=strobe}
 C {devices/lab_pin.sym} 1060 830 0 0 {name=l115 sig_type=std_logic lab=xo2}
 C {devices/lab_pin.sym} 1060 800 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {reset to vdd while strobe is low} 1070 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 800 0 0 {name=MR3 W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 770 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 800 0 0 {name=l118 sig_type=std_logic lab=strobe}
 C {devices/lab_pin.sym} 1320 830 0 0 {name=l119 sig_type=std_logic lab=int1}
 C {devices/lab_pin.sym} 1320 800 0 0 {name=l120 sig_type=std_logic lab=vdd}
+T {reset to vdd while strobe is low} 1330 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1000 0 0 {name=MR4 W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l122 sig_type=std_logic lab=strobe}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l123 sig_type=std_logic lab=int2}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {reset to vdd while strobe is low} 30 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 1000 0 0 {name=MIS1 W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 970 0 0 {name=l125 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 1000 0 0 {name=l126 sig_type=std_logic lab=xo1}
@@ -190,6 +202,7 @@ C {devices/lab_pin.sym} 540 970 0 0 {name=l129 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 500 1000 0 0 {name=l130 sig_type=std_logic lab=xo1}
 C {devices/lab_pin.sym} 540 1030 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 1000 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {same load on both latch outputs} 550 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 1000 0 0 {name=MIR1 W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 970 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 1000 0 0 {name=l134 sig_type=std_logic lab=xo2}
@@ -201,46 +214,55 @@ C {devices/lab_pin.sym} 1060 970 0 0 {name=l137 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l138 sig_type=std_logic lab=xo2}
 C {devices/lab_pin.sym} 1060 1030 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 1000 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {same load on both latch outputs} 1070 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 1000 0 0 {name=MQP1 W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 970 0 0 {name=l141 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 1000 0 0 {name=l142 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1320 1030 0 0 {name=l143 sig_type=std_logic lab=qy}
 C {devices/lab_pin.sym} 1320 1000 0 0 {name=l144 sig_type=std_logic lab=vdd}
+T {NOR latch, minimum length} 1330 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=MQP2 W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l145 sig_type=std_logic lab=qy}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l146 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l147 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l148 sig_type=std_logic lab=vdd}
+T {NOR latch, minimum length} 30 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1200 0 0 {name=MQN1 W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 1170 0 0 {name=l149 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 240 1200 0 0 {name=l150 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 280 1230 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {NOR latch, minimum length} 290 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1200 0 0 {name=MQN2 W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 1170 0 0 {name=l153 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l154 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 540 1230 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 1200 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {NOR latch, minimum length} 550 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 1200 0 0 {name=MBP1 W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1170 0 0 {name=l157 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l158 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 800 1230 0 0 {name=l159 sig_type=std_logic lab=qby}
 C {devices/lab_pin.sym} 800 1200 0 0 {name=l160 sig_type=std_logic lab=vdd}
+T {NOR latch, minimum length} 810 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 1200 0 0 {name=MBP2 W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1060 1170 0 0 {name=l161 sig_type=std_logic lab=qby}
 C {devices/lab_pin.sym} 1020 1200 0 0 {name=l162 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1060 1230 0 0 {name=l163 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1060 1200 0 0 {name=l164 sig_type=std_logic lab=vdd}
+T {NOR latch, minimum length} 1070 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1200 0 0 {name=MBN1 W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 1170 0 0 {name=l165 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1280 1200 0 0 {name=l166 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1320 1230 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 1200 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {NOR latch, minimum length} 1330 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1400 0 0 {name=MBN2 W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l169 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l170 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {NOR latch, minimum length} 30 1350 0 0 0.2 0.2 {}
 C {devices/capa.sym} 260 1400 0 0 {name=CWENB m=1 value=2f}
 C {devices/lab_pin.sym} 260 1370 0 0 {name=l173 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 260 1430 0 0 {name=l174 sig_type=std_logic lab=vss}

@@ -10,15 +10,15 @@ schematic::port q right
 schematic::port vdd left
 schematic::port ibias left
 schematic::port vss left
-schematic::pmos MEP enb en vdd vdd 1 0.5
-schematic::nmos MEN enb en vss vss 1 0.5
+schematic::pmos MEP enb en vdd vdd 1 0.5 -note "en inverter, minimum size"
+schematic::nmos MEN enb en vss vss 1 0.5 -note "en inverter, minimum size"
 schematic::pmos MPD pbias pbias vdd vdd 4 4 -note "diode for 2 uA from ibias"
 schematic::pmos MPS ibias enb pbias vdd 4 0.5 -note "opens ibias in read mode"
 schematic::pmos MPU pbias en vdd vdd 1 0.5 -note "holds mirror off"
 schematic::pmos MPM ncas pbias vdd vdd 4 4 -note "2 uA into the stack"
 schematic::nmos MNC ncas ncas nbias vss 10 1 -note "cascode gate one VGS up"
 schematic::nmos MND nbias nbias vss vss 2 4 -note "tail mirror diode"
-schematic::nmos MNO nbias enb vss vss 1 0.5
+schematic::nmos MNO nbias enb vss vss 1 0.5 -note "holds tail off in read mode"
 schematic::nmos MKC vss ncas vss vss 3 3 -note "holds ncas against kickback"
 schematic::nmos MKB vss nbias vss vss 2 2 -note "holds nbias against kickback"
 schematic::nmos MNT tail nbias vss vss 10 4 -note "5x mirror, 10 uA tail"
@@ -30,29 +30,29 @@ schematic::pmos MLA outm outm vdd vdd 4 4 -note "long load for low offset"
 schematic::pmos MLB outp outp vdd vdd 4 4 -note "long load for low offset"
 schematic::pmos MXA outm outp vdd vdd 2 4 -note "half of diode for gain"
 schematic::pmos MXB outp outm vdd vdd 2 4 -note "half of diode for gain"
-schematic::nmos MST satail strobe vss vss 4 0.5
+schematic::nmos MST satail strobe vss vss 4 0.5 -note "StrongARM tail, 4 um for a fast decision"
 schematic::nmos MS1 int1 outp satail vss 4 0.5 -note "offset divided by preamp gain"
 schematic::nmos MS2 int2 outm satail vss 4 0.5 -note "offset divided by preamp gain"
-schematic::nmos MS3 xo1 xo2 int1 vss 2 0.5
-schematic::nmos MS4 xo2 xo1 int2 vss 2 0.5
-schematic::pmos MS5 xo1 xo2 vdd vdd 2 0.5
-schematic::pmos MS6 xo2 xo1 vdd vdd 2 0.5
-schematic::pmos MR1 xo1 strobe vdd vdd 1 0.5
-schematic::pmos MR2 xo2 strobe vdd vdd 1 0.5
-schematic::pmos MR3 int1 strobe vdd vdd 1 0.5
-schematic::pmos MR4 int2 strobe vdd vdd 1 0.5
+schematic::nmos MS3 xo1 xo2 int1 vss 2 0.5 -note "latch NMOS pair"
+schematic::nmos MS4 xo2 xo1 int2 vss 2 0.5 -note "latch NMOS pair"
+schematic::pmos MS5 xo1 xo2 vdd vdd 2 0.5 -note "latch PMOS pair"
+schematic::pmos MS6 xo2 xo1 vdd vdd 2 0.5 -note "latch PMOS pair"
+schematic::pmos MR1 xo1 strobe vdd vdd 1 0.5 -note "reset to vdd while strobe is low"
+schematic::pmos MR2 xo2 strobe vdd vdd 1 0.5 -note "reset to vdd while strobe is low"
+schematic::pmos MR3 int1 strobe vdd vdd 1 0.5 -note "reset to vdd while strobe is low"
+schematic::pmos MR4 int2 strobe vdd vdd 1 0.5 -note "reset to vdd while strobe is low"
 schematic::pmos MIS1 set xo1 vdd vdd 1 0.5 -note "equal loads on both latch outputs"
-schematic::nmos MIS2 set xo1 vss vss 1 0.5
+schematic::nmos MIS2 set xo1 vss vss 1 0.5 -note "same load on both latch outputs"
 schematic::pmos MIR1 rst xo2 vdd vdd 1 0.5 -note "equal loads on both latch outputs"
-schematic::nmos MIR2 rst xo2 vss vss 1 0.5
-schematic::pmos MQP1 qy rst vdd vdd 2 0.5
-schematic::pmos MQP2 q qb qy vdd 2 0.5
-schematic::nmos MQN1 q rst vss vss 1 0.5
-schematic::nmos MQN2 q qb vss vss 1 0.5
-schematic::pmos MBP1 qby set vdd vdd 2 0.5
-schematic::pmos MBP2 qb q qby vdd 2 0.5
-schematic::nmos MBN1 qb set vss vss 1 0.5
-schematic::nmos MBN2 qb q vss vss 1 0.5
+schematic::nmos MIR2 rst xo2 vss vss 1 0.5 -note "same load on both latch outputs"
+schematic::pmos MQP1 qy rst vdd vdd 2 0.5 -note "NOR latch, minimum length"
+schematic::pmos MQP2 q qb qy vdd 2 0.5 -note "NOR latch, minimum length"
+schematic::nmos MQN1 q rst vss vss 1 0.5 -note "NOR latch, minimum length"
+schematic::nmos MQN2 q qb vss vss 1 0.5 -note "NOR latch, minimum length"
+schematic::pmos MBP1 qby set vdd vdd 2 0.5 -note "NOR latch, minimum length"
+schematic::pmos MBP2 qb q qby vdd 2 0.5 -note "NOR latch, minimum length"
+schematic::nmos MBN1 qb set vss vss 1 0.5 -note "NOR latch, minimum length"
+schematic::nmos MBN2 qb q vss vss 1 0.5 -note "NOR latch, minimum length"
 schematic::load CWENB enb 2f -to vss
 schematic::load CWPBIAS pbias 2f -to vss
 schematic::load CWNCAS ncas 2f -to vss

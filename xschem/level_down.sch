@@ -28,6 +28,7 @@ C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {second stage keeps cmp true} 810 -50 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1040 0 0 0 {name=CWMID m=1 value=1f}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l17 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1040 30 0 0 {name=l18 sig_type=std_logic lab=vss}

@@ -16,6 +16,7 @@ C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {1.8 V inverter on vlogic} 290 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 0 0 0 {name=MN1 W=4 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=setb}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=in}
@@ -45,21 +46,25 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=setb}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {output buffer into 20 fF} 30 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 200 0 0 {name=MON W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 170 0 0 {name=l29 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l30 sig_type=std_logic lab=setb}
 C {devices/lab_pin.sym} 280 230 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {output buffer into 20 fF} 290 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 200 0 0 {name=MBP W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 170 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l34 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l35 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l36 sig_type=std_logic lab=vdd}
+T {output buffer into 20 fF} 550 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 200 0 0 {name=MBN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l37 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l38 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 200 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {output buffer into 20 fF} 810 150 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1040 200 0 0 {name=CWINB m=1 value=1f}
 C {devices/lab_pin.sym} 1040 170 0 0 {name=l41 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 1040 230 0 0 {name=l42 sig_type=std_logic lab=vss}

@@ -44,7 +44,7 @@ schematic::row
 # SINK
 for {set i 0} {$i < 4} {incr i} {
     schematic::nmos MNSINKC$i out vcn nsink vss $sink_cascode_w $sink_cascode_l -note [expr {$i == 0 ? "4 copies of the reference give 4.0 uA" : ""}]
-    schematic::nmos MNSINK$i nsink vbn vss vss $sink_w $sink_l
+    schematic::nmos MNSINK$i nsink vbn vss vss $sink_w $sink_l -note [expr {$i == 0 ? "same as the reference" : ""}]
 }
 schematic::row
 
@@ -60,7 +60,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
     schematic::pmos MPC$bit cascode$bit iref source$bit vdd [expr {$units * $cascode_w}] $cascode_l -note $note
     set note [expr {$bit == 0 ? "triode switches, small drain area on out" : ""}]
     schematic::pmos MPSW$bit out db$bit cascode$bit vdd [lindex $switch_w $bit] $switch_l -note $note
-    schematic::pmos MPDUMP$bit vss d$bit cascode$bit vdd $dump_w $switch_l
+    schematic::pmos MPDUMP$bit vss d$bit cascode$bit vdd $dump_w $switch_l -note [expr {$bit == 0 ? "dump switch, one size for every bit" : ""}]
     schematic::row
 }
 
