@@ -28,28 +28,7 @@ vstart start_source 0 pwl(0 0 {tstart} 0 {tstart + 1n} {vlogic})
 rstart start_source start 1k
 
 * column line, 750 Ohm and 2 pF in ten sections
-.subckt line near far
-r1 near n1 75
-c1 n1 0 200f
-r2 n1 n2 75
-c2 n2 0 200f
-r3 n2 n3 75
-c3 n3 0 200f
-r4 n3 n4 75
-c4 n4 0 200f
-r5 n4 n5 75
-c5 n5 0 200f
-r6 n5 n6 75
-c6 n6 0 200f
-r7 n6 n7 75
-c7 n7 0 200f
-r8 n7 n8 75
-c8 n8 0 200f
-r9 n8 n9 75
-c9 n9 0 200f
-r10 n9 far 75
-c10 far 0 200f
-.ends
+.include $ROOT/benches/column_line.spice
 xline col colfar line
 
 * A row at exactly the dark level is selected before and after the
@@ -59,25 +38,7 @@ irow colfar 0 pwl(0 0 {tramp} {idark} {trow_off} {idark} {trow_off + 1n} 0
 rrow colfar 0 100meg
 
 * LOGIC
-.model sar_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/trim_sar.vvp"]
-.model logic_in adc_bridge in_low={vlogic/2} in_high={vlogic/2}
-.model logic_out dac_bridge out_low=0 out_high={vlogic}
-
-ain [clk rst_n start cmp] [clk_d rst_d start_d cmp_d] logic_in
-asar [clk_d rst_d start_d cmp_d] [cal_d strobe_d done_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_model
-aout [cal_d strobe_d done_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [cal_l strobe_l done_l code5_l code4_l code3_l code2_l code1_l code0_l] logic_out
-
-xbuf_cal cal_l 0 0 vlogic vlogic cal sky130_fd_sc_hd__buf_2
-xbuf_strobe strobe_l 0 0 vlogic vlogic strobe sky130_fd_sc_hd__buf_2
-xbuf_done done_l 0 0 vlogic vlogic done sky130_fd_sc_hd__buf_2
-xbuf5 code5_l 0 0 vlogic vlogic code5 sky130_fd_sc_hd__buf_2
-xbuf4 code4_l 0 0 vlogic vlogic code4 sky130_fd_sc_hd__buf_2
-xbuf3 code3_l 0 0 vlogic vlogic code3 sky130_fd_sc_hd__buf_2
-xbuf2 code2_l 0 0 vlogic vlogic code2 sky130_fd_sc_hd__buf_2
-xbuf1 code1_l 0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
-xbuf0 code0_l 0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
-cdone done 0 10f
+.include $ROOT/benches/trim_sar_cosim.spice
 
 * DUT
 .include $ROOT/spice/channel.spice
