@@ -49,6 +49,7 @@ xdut col out vmid_channel iref code5 code4 code3 code2 code1 code0 cal strobe cm
 .save v(vlogic) v(clk) v(start) v(cal) v(done) v(strobe) v(code5) v(code4) v(code3)
 + v(code2) v(code1) v(code0) i(vsense) v(out) v(vmid_channel)
 .save @m.xdut.xamp.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xdark.xmpcol.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xdut.xamp.xmnd.msky130_fd_pr__nfet_g5v0d10v5[id]
 .save @m.xdut.xamp.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xdut.xamp.xmpc3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmpc4.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -106,6 +107,10 @@ let in_out = in_out + abs(@m.xdut.xamp.xmnc7.msky130_fd_pr__nfet_g5v0d10v5[id]) 
 let ratio_p = mean(ip_out[read_before_from,read_before_to]) / mean(ip_in[read_before_from,read_before_to])
 let ratio_n = mean(in_out[read_before_from,read_before_to]) / mean(in_in[read_before_from,read_before_to])
 
+* dark level delivered to the column
+let dark = abs(@m.xdut.xdark.xmpcol.msky130_fd_pr__pfet_g5v0d10v5[id])
+let dark_ua = mean(dark[read_before_from,read_before_to]) * 1e6
+
 * calibration: clock edges from the one that sees start to the one that raises done
 let span = cal_to - cal_from + 1
 let start_index = cal_from + span * mean(1 - start_high[cal_from,cal_to])
@@ -127,6 +132,7 @@ echo "cal_cycles = $&cal_cycles"
 echo "strobes = $&strobes"
 echo "ratio_p = $&ratio_p"
 echo "ratio_n = $&ratio_n"
+echo "dark_ua = $&dark_ua"
 
 * out minus vmid in the middle of each strobe
 let vdiff = v(out) - v(vmid_channel)

@@ -45,8 +45,10 @@ First review
      - preamplifier of 5 V devices ahead of the StrongARM, biased only
        during calibration
      - ``comparator`` at every corner: trip point within 0.002 mV of zero,
-       kickback at most 0.40 mV (row kickback); the comparison of the cal
-       code with a static code sweep is not built yet and is listed
+       kickback at most 0.40 mV (row kickback); ``trim`` runs the static
+       code sweep ``codesweep`` and the ``cal`` bench at each corner, and
+       the calibrated code equals the sweep's code at all four (row
+       trim_code)
    * - DR4
      - ss_hot at +5 uA: 24.1 kOhm load, out spans 0.51 to 2.49 V, array
        cascodes leave saturation

@@ -223,3 +223,28 @@ proc measure::settle {times inputs outputs args} {
     }
     return [dict create worst $worst steps $steps]
 }
+
+# FIGURES
+
+# Reads the "name = number" lines that a deck prints. Each name asked for
+# must appear with a number; the last value printed under a name counts.
+proc measure::figures {text names} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no line '$name = number' was printed"
+        }
+        set value [dict get $found $name]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "$name is not a number: $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}

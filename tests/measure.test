@@ -89,6 +89,23 @@ test settle-flat "an input with no step fails" -body {
     measure::settle {0 1 2 3 4 5 6 7 8 9 10} {1 1 1 1 1 1 1 1 1 1 1} {0 0 0 0 0 0 0 0 0 0 0}
 } -returnCodes error -match glob -result {*no step*}
 
+# FIGURES
+test figures-read "figures are read from name = number lines, the last one counting" -body {
+    measure::figures "zero_code = 30\nnoise\n  code_final = 31 \nzero_code = 29" {zero_code code_final}
+} -result {zero_code 29 code_final 31}
+
+test figures-missing "a figure that was not printed fails" -body {
+    measure::figures "zero_code = 30" {zero_code code_final}
+} -returnCodes error -match glob -result {*code_final = number*}
+
+test figures-garbled "a figure that is not a number fails" -body {
+    measure::figures "code_final = nan%" {code_final}
+} -returnCodes error -match glob -result {*not a number*}
+
+test figures-nan "a figure of nan fails" -body {
+    measure::figures "code_final = nan" {code_final}
+} -returnCodes error -match glob -result {*not a number*}
+
 # INPUT FILES
 test read-missing "a missing file fails" -body {
     measure::read_columns [case no_such_file.txt]

@@ -34,6 +34,7 @@ All figures come from the schematic netlists (no layout is drawn yet), from `sig
 | offset before trim, uA, 30 samples | sigma 1.33 | -3.04 | -4.0 to 4.0 (stretch) | cal, schematic |
 | supply current, uA | 73.6 | | 170 (tt only) | supply, schematic |
 | input-referred noise to 20 MHz, nA rms | 12.3 | | 15 (stretch, tt only) | noise, .noise estimate, schematic |
+| calibrated code against a static code sweep, codes | 0 | 0 | 1 | trim, schematic with trim_sar in d_cosim |
 | whole channel settling after row changes, ns | 251 | 753 (ss_hot) | 300 | channel, schematic with trim_sar in d_cosim |
 
 Offset after calibration at the other corners, without mismatch, is -0.121 uA (ss_hot), -0.045 uA (ss_cold) and -0.185 uA (ff_cold), from `signoff sim signoff/channel.toml cal --corner CORNER --samples 0`. Rows that are not met yet, and every part not built yet, are listed with their figures in `signoff/pending`.
