@@ -104,7 +104,7 @@ First review
      - minor
      - faults aim at the ``dc`` bench, the logic bench and LVS
      - the single fault (amp_unit_gate) aims at the gain row; the whole
-       sign-off took 4 min 23 s on 8 cores
+       sign-off took 4 min 7 s on 8 cores in a clean clone
    * - DR11
      - 10/1 and 20/1 input devices give 6.2 kOhm and a 10 MHz input pole
      - minor
@@ -131,7 +131,9 @@ Second reading
      - offset_ua is read after done, with cal low and exactly 5 uA sunk
        from the column; the dark source is sized for about 0.2 % sigma
      - ``cal`` in the 30-sample run at tt (worst -0.535 uA) and at every
-       corner without mismatch (row offset_corners)
+       corner without mismatch (row offset_corners); the same run gives the
+       dark source 5.017 uA mean and 0.28 % sigma, short of the 0.2 %
+       suggested (doc/notes/dark_source-matching.md)
    * - R2
      - the amplifier rows hold only on schematic transistors, while the
        drawn arrays add capacitance to out and to the gate lines
