@@ -22,13 +22,6 @@ iref iref 0 pwl(0 0 {tramp} 5u)
 rref iref 0 100meg
 vreset_level vrst 0 {vreset}
 
-vclk clk_source 0 pulse(0 {vlogic} 0 1n 1n {tclk/2 - 1n} {tclk})
-rclk clk_source clk 100
-vrst rst_source 0 pwl(0 0 1.5u 0 1.501u {vlogic})
-rrst rst_source rst_n 1k
-vstart start_source 0 pwl(0 0 {tstart} 0 {tstart + 1n} {vlogic})
-rstart start_source start 1k
-
 * column line, 750 Ohm and 2 pF in ten sections
 .include $ROOT/benches/column_line.spice
 xline col colfar line

@@ -13,23 +13,7 @@ rmid vmidsrc vmid 200
 iref iref 0 {iq}
 rref iref 0 100meg
 * trim code 32 and the calibration idle, as the logic's buffers hold them
-vlogic_supply vlogic 0 {vlogic}
-vcode5 code5_source 0 {vlogic}
-rcode5 code5_source code5 1k
-vcode4 code4_source 0 0
-rcode4 code4_source code4 1k
-vcode3 code3_source 0 0
-rcode3 code3_source code3 1k
-vcode2 code2_source 0 0
-rcode2 code2_source code2 1k
-vcode1 code1_source 0 0
-rcode1 code1_source code1 1k
-vcode0 code0_source 0 0
-rcode0 code0_source code0 1k
-vcal cal_source 0 0
-rcal cal_source cal 1k
-vstrobe strobe_source 0 0
-rstrobe strobe_source strobe 1k
+.include $ROOT/benches/read_mode.spice
 
 * column line, 750 Ohm and 2 pF in ten sections
 .include $ROOT/benches/column_line.spice
@@ -58,25 +42,5 @@ let iin = i(vin)
 let iload = i(vsense)
 wrdata settle.txt iin iload
 
-* own settling check, for iteration only
-let edges = vector(6) + 1
-let worst = 0
-let k = 0
-let prior = 0
-while k < 6
-  let start = (k + 1)*1e-6
-  let window = (time gt start + 0.95e-6) * (time lt start + 0.999e-6)
-  let final = mean(iload*window)/mean(window)
-  let band = 0.001*abs(final - prior)
-  let outside = (time gt start) * (time lt start + 0.999e-6) * (abs(iload - final) gt band)
-  let last = vecmax(outside*time) - start
-  if last > worst
-    let worst = last
-  end
-  let prior = final
-  let k = k + 1
-end
-let worst_ns = worst*1e9
-echo "dev_time_ns = $&worst_ns"
 .endc
 .end

@@ -1,3 +1,11 @@
+* clock, reset and start from the system's 1.8 V logic
+vclk clk_source 0 pulse(0 {vlogic} 0 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 0 1.5u 0 1.501u {vlogic})
+rrst rst_source rst_n 1k
+vstart start_source 0 pwl(0 0 {tstart} 0 {tstart + 1n} {vlogic})
+rstart start_source start 1k
+
 .model sar_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/trim_sar.vvp"]
 .model logic_in adc_bridge in_low={vlogic/2} in_high={vlogic/2}
 .model logic_out dac_bridge out_low=0 out_high={vlogic}
