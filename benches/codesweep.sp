@@ -5,30 +5,15 @@ static trim code sweep of the channel in calibration mode
 
 * FORCE
 vsupply vdd 0 {vdd}
-vlogic_supply vlogic 0 {vlogic}
 vmid_source vmid_source 0 {vdd/2}
 rvmid vmid_source vmid 200
 vsense vmid_channel vmid 0
 iref iref 0 5u
 rref iref 0 100meg
 
-* calibration held, strobe low, every row deselected as during a calibration
-vcal cal_source 0 {vlogic}
-rcal cal_source cal 1k
-vstrobe strobe_source 0 0
-rstrobe strobe_source strobe 1k
-vcode5 code5_source 0 {vlogic}
-rcode5 code5_source code5 1k
-vcode4 code4_source 0 0
-rcode4 code4_source code4 1k
-vcode3 code3_source 0 0
-rcode3 code3_source code3 1k
-vcode2 code2_source 0 0
-rcode2 code2_source code2 1k
-vcode1 code1_source 0 0
-rcode1 code1_source code1 1k
-vcode0 code0_source 0 0
-rcode0 code0_source code0 1k
+* Read-mode levels, with cal raised by the control below. Every row stays
+* deselected, as during a calibration.
+.include $ROOT/benches/read_mode.spice
 
 * column line, 750 Ohm and 2 pF in ten sections
 .include $ROOT/benches/column_line.spice
@@ -48,6 +33,7 @@ set num_threads=1
 op
 let supply_level = v(vlogic)
 set level = "$&supply_level"
+alter vcal dc = $level
 set below = 0
 set code = 0
 

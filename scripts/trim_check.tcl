@@ -61,8 +61,8 @@ if {[catch {
     puts stderr "trim_check: $message"
     exit 1
 }
-set sweep_code [expr {int([dict get $sweep zero_code])}]
-set cal_code [expr {int([dict get $calibration code_final])}]
+set sweep_code [expr {round([dict get $sweep zero_code])}]
+set cal_code [expr {round([dict get $calibration code_final])}]
 puts "sweep_code = $sweep_code"
 puts "cal_code = $cal_code"
 puts "code_error = [expr {abs($cal_code - $sweep_code)}]"
