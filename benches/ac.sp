@@ -28,7 +28,9 @@ rpix colfar 0 100meg
 * DUT
 .include $ROOT/spice/channel.spice
 xdut col out vmid_channel iref code5 code4 code3 code2 code1 code0 cal strobe cmp
-+ vdd vlogic 0 channel
++ vdd vddi vlogic 0 channel
+* the amplifier's input branch has its own supply pin, sensed here
+vsense_in vdd vddi 0
 vsense vmid_channel vmid 0
 ccmp cmp 0 5f
 

@@ -64,7 +64,9 @@ crow_bright row_bright 0 200f
 * DUT
 .include $ROOT/spice/channel.spice
 xdut col out vmid_channel iref code5 code4 code3 code2 code1 code0 cal strobe cmp
-+ vdd vlogic 0 channel
++ vdd vddi vlogic 0 channel
+* the amplifier's input branch has its own supply pin, sensed here
+vsense_in vdd vddi 0
 
 * SAVE
 .save v(vlogic) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -26,7 +26,9 @@ iin 0 colfar dc 0 ac 1
 * DUT
 .include $ROOT/spice/channel.spice
 xdut col out vmid_channel iref code5 code4 code3 code2 code1 code0 cal strobe cmp
-+ vdd vlogic 0 channel
++ vdd vddi vlogic 0 channel
+* the amplifier's input branch has its own supply pin, sensed here
+vsense_in vdd vddi 0
 vsense vmid_channel vmid 0
 ccmp cmp 0 5f
 hsense sense 0 vsense 1
@@ -44,7 +46,7 @@ let part = inoise_total.m.xdut.xamp.xmni.msky130_fd_pr__nfet_g5v0d10v5^2 + inois
 let group = sqrt(part)*1e9
 echo "noise_in_dev_na = $&group"
 
-let part = inoise_total.m.xdut.xamp.xmnr.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xamp.xmpr.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total_r.xdut.xamp.xrb.rbody^2 + inoise_total.m.xdut.xbias.xmprep.msky130_fd_pr__pfet_g5v0d10v5^2
+let part = inoise_total.m.xdut.xamp.xmnr.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xamp.xmpr.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmprep.msky130_fd_pr__pfet_g5v0d10v5^2
 let group = sqrt(part)*1e9
 echo "noise_replica_na = $&group"
 

@@ -1,15 +1,15 @@
 * orrery-column channel top
 .subckt channel col out vmid iref code5 code4 code3 code2 code1 code0 cal strobe cmp
-+ vdd vlogic vss
++ vdd vddi vlogic vss
 
 * BIAS
-xbias iref vbp vbpc vgn vcp vcn idac icmp vdd vss bias
+xbias iref vbp vbpc vgn vgp repm vcp vcn idac icmp vdd vss bias
 
 * DARK LEVEL
 xdark col calh calhb vbp vbpc vdd vss dark_source
 
 * AMPLIFIER
-xamp col out vgn vcp vcn vdd vss amp
+xamp col out vgn vgp repm vcp vcn vddi vdd vss amp
 
 * TRIM
 xdac out d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 idac vdd vss trim_dac
@@ -34,6 +34,8 @@ xdown decision cmp vlogic vss level_down
 cwout out vss 20f
 cwcol col vss 10f
 cwvgn vgn vss 5f
+cwvgp vgp vss 5f
+cwrepm repm vss 5f
 cwvcp vcp vss 5f
 cwvcn vcn vss 5f
 cwvbp vbp vss 5f

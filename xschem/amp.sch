@@ -19,11 +19,11 @@ C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {input-side cascode as in the array} 230 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MPD W=11 L=2.4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=vddi}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {unit, gm/Id 8 and 26 um2 for matching} 430 -50 0 0 0.2 0.2 {}
+T {unit, gm/Id 8 and 26 um2 for matching, source on its own pin} 430 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RP W=1 L=400 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=gp}
@@ -228,104 +228,94 @@ C {devices/lab_pin.sym} 180 960 0 0 {name=l164 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 220 990 0 0 {name=l165 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 220 960 0 0 {name=l166 sig_type=std_logic lab=repm}
 T {replica of MPI} 230 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 960 0 0 {name=RB W=1 L=210 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l167 sig_type=std_logic lab=vgp}
-C {devices/lab_pin.sym} 400 990 0 0 {name=l168 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 960 0 0 {name=l169 sig_type=std_logic lab=vss}
-T {sets vgp, column near 1.4 V} 430 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 960 0 0 {name=CGN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 930 0 0 {name=l170 sig_type=std_logic lab=vgn}
-C {devices/lab_pin.sym} 600 990 0 0 {name=l171 sig_type=std_logic lab=vss}
-T {keeps replica noise off the input gates} 630 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 960 0 0 {name=CGP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 930 0 0 {name=l172 sig_type=std_logic lab=vgp}
-C {devices/lab_pin.sym} 800 990 0 0 {name=l173 sig_type=std_logic lab=vss}
-T {keeps replica noise off the input gates} 830 910 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1120 0 0 {name=CWcol m=1 value=150f}
-C {devices/lab_pin.sym} 0 1090 0 0 {name=l174 sig_type=std_logic lab=col}
-C {devices/lab_pin.sym} 0 1150 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 1090 0 0 {name=l167 sig_type=std_logic lab=col}
+C {devices/lab_pin.sym} 0 1150 0 0 {name=l168 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 200 1120 0 0 {name=CWap m=1 value=10f}
-C {devices/lab_pin.sym} 200 1090 0 0 {name=l176 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 200 1150 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 1090 0 0 {name=l169 sig_type=std_logic lab=ap}
+C {devices/lab_pin.sym} 200 1150 0 0 {name=l170 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 400 1120 0 0 {name=CWgp m=1 value=20f}
-C {devices/lab_pin.sym} 400 1090 0 0 {name=l178 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 400 1150 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 1090 0 0 {name=l171 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 400 1150 0 0 {name=l172 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 600 1120 0 0 {name=CWxp m=1 value=2f}
-C {devices/lab_pin.sym} 600 1090 0 0 {name=l180 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 600 1150 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 1090 0 0 {name=l173 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 600 1150 0 0 {name=l174 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 800 1120 0 0 {name=CWan m=1 value=10f}
-C {devices/lab_pin.sym} 800 1090 0 0 {name=l182 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 800 1150 0 0 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1090 0 0 {name=l175 sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} 800 1150 0 0 {name=l176 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1000 1120 0 0 {name=CWgn m=1 value=15f}
-C {devices/lab_pin.sym} 1000 1090 0 0 {name=l184 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 1000 1150 0 0 {name=l185 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 1090 0 0 {name=l177 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1000 1150 0 0 {name=l178 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1200 1120 0 0 {name=CWxn m=1 value=2f}
-C {devices/lab_pin.sym} 1200 1090 0 0 {name=l186 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 1200 1150 0 0 {name=l187 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 1090 0 0 {name=l179 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 1200 1150 0 0 {name=l180 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1400 1120 0 0 {name=CWout m=1 value=20f}
-C {devices/lab_pin.sym} 1400 1090 0 0 {name=l188 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1400 1150 0 0 {name=l189 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1400 1090 0 0 {name=l181 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1400 1150 0 0 {name=l182 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1600 1120 0 0 {name=CWvgn m=1 value=5f}
-C {devices/lab_pin.sym} 1600 1090 0 0 {name=l190 sig_type=std_logic lab=vgn}
-C {devices/lab_pin.sym} 1600 1150 0 0 {name=l191 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 1090 0 0 {name=l183 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 1600 1150 0 0 {name=l184 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1800 1120 0 0 {name=CWvgp m=1 value=5f}
-C {devices/lab_pin.sym} 1800 1090 0 0 {name=l192 sig_type=std_logic lab=vgp}
-C {devices/lab_pin.sym} 1800 1150 0 0 {name=l193 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 1090 0 0 {name=l185 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 1800 1150 0 0 {name=l186 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 0 1280 0 0 {name=CWrepm m=1 value=2f}
-C {devices/lab_pin.sym} 0 1250 0 0 {name=l194 sig_type=std_logic lab=repm}
-C {devices/lab_pin.sym} 0 1310 0 0 {name=l195 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 1250 0 0 {name=l187 sig_type=std_logic lab=repm}
+C {devices/lab_pin.sym} 0 1310 0 0 {name=l188 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 200 1280 0 0 {name=CWyp1 m=1 value=1f}
-C {devices/lab_pin.sym} 200 1250 0 0 {name=l196 sig_type=std_logic lab=yp1}
-C {devices/lab_pin.sym} 200 1310 0 0 {name=l197 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 1250 0 0 {name=l189 sig_type=std_logic lab=yp1}
+C {devices/lab_pin.sym} 200 1310 0 0 {name=l190 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 400 1280 0 0 {name=CWyp2 m=1 value=1f}
-C {devices/lab_pin.sym} 400 1250 0 0 {name=l198 sig_type=std_logic lab=yp2}
-C {devices/lab_pin.sym} 400 1310 0 0 {name=l199 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 1250 0 0 {name=l191 sig_type=std_logic lab=yp2}
+C {devices/lab_pin.sym} 400 1310 0 0 {name=l192 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 600 1280 0 0 {name=CWyp3 m=1 value=1f}
-C {devices/lab_pin.sym} 600 1250 0 0 {name=l200 sig_type=std_logic lab=yp3}
-C {devices/lab_pin.sym} 600 1310 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 1250 0 0 {name=l193 sig_type=std_logic lab=yp3}
+C {devices/lab_pin.sym} 600 1310 0 0 {name=l194 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 800 1280 0 0 {name=CWyp4 m=1 value=1f}
-C {devices/lab_pin.sym} 800 1250 0 0 {name=l202 sig_type=std_logic lab=yp4}
-C {devices/lab_pin.sym} 800 1310 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1250 0 0 {name=l195 sig_type=std_logic lab=yp4}
+C {devices/lab_pin.sym} 800 1310 0 0 {name=l196 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1000 1280 0 0 {name=CWyp5 m=1 value=1f}
-C {devices/lab_pin.sym} 1000 1250 0 0 {name=l204 sig_type=std_logic lab=yp5}
-C {devices/lab_pin.sym} 1000 1310 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 1250 0 0 {name=l197 sig_type=std_logic lab=yp5}
+C {devices/lab_pin.sym} 1000 1310 0 0 {name=l198 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1200 1280 0 0 {name=CWyp6 m=1 value=1f}
-C {devices/lab_pin.sym} 1200 1250 0 0 {name=l206 sig_type=std_logic lab=yp6}
-C {devices/lab_pin.sym} 1200 1310 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 1250 0 0 {name=l199 sig_type=std_logic lab=yp6}
+C {devices/lab_pin.sym} 1200 1310 0 0 {name=l200 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1400 1280 0 0 {name=CWyp7 m=1 value=1f}
-C {devices/lab_pin.sym} 1400 1250 0 0 {name=l208 sig_type=std_logic lab=yp7}
-C {devices/lab_pin.sym} 1400 1310 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1400 1250 0 0 {name=l201 sig_type=std_logic lab=yp7}
+C {devices/lab_pin.sym} 1400 1310 0 0 {name=l202 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1600 1280 0 0 {name=CWyp8 m=1 value=1f}
-C {devices/lab_pin.sym} 1600 1250 0 0 {name=l210 sig_type=std_logic lab=yp8}
-C {devices/lab_pin.sym} 1600 1310 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 1250 0 0 {name=l203 sig_type=std_logic lab=yp8}
+C {devices/lab_pin.sym} 1600 1310 0 0 {name=l204 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1800 1280 0 0 {name=CWyn1 m=1 value=1f}
-C {devices/lab_pin.sym} 1800 1250 0 0 {name=l212 sig_type=std_logic lab=yn1}
-C {devices/lab_pin.sym} 1800 1310 0 0 {name=l213 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 1250 0 0 {name=l205 sig_type=std_logic lab=yn1}
+C {devices/lab_pin.sym} 1800 1310 0 0 {name=l206 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 0 1440 0 0 {name=CWyn2 m=1 value=1f}
-C {devices/lab_pin.sym} 0 1410 0 0 {name=l214 sig_type=std_logic lab=yn2}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 1410 0 0 {name=l207 sig_type=std_logic lab=yn2}
+C {devices/lab_pin.sym} 0 1470 0 0 {name=l208 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 200 1440 0 0 {name=CWyn3 m=1 value=1f}
-C {devices/lab_pin.sym} 200 1410 0 0 {name=l216 sig_type=std_logic lab=yn3}
-C {devices/lab_pin.sym} 200 1470 0 0 {name=l217 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 1410 0 0 {name=l209 sig_type=std_logic lab=yn3}
+C {devices/lab_pin.sym} 200 1470 0 0 {name=l210 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 400 1440 0 0 {name=CWyn4 m=1 value=1f}
-C {devices/lab_pin.sym} 400 1410 0 0 {name=l218 sig_type=std_logic lab=yn4}
-C {devices/lab_pin.sym} 400 1470 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 1410 0 0 {name=l211 sig_type=std_logic lab=yn4}
+C {devices/lab_pin.sym} 400 1470 0 0 {name=l212 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 600 1440 0 0 {name=CWyn5 m=1 value=1f}
-C {devices/lab_pin.sym} 600 1410 0 0 {name=l220 sig_type=std_logic lab=yn5}
-C {devices/lab_pin.sym} 600 1470 0 0 {name=l221 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 1410 0 0 {name=l213 sig_type=std_logic lab=yn5}
+C {devices/lab_pin.sym} 600 1470 0 0 {name=l214 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 800 1440 0 0 {name=CWyn6 m=1 value=1f}
-C {devices/lab_pin.sym} 800 1410 0 0 {name=l222 sig_type=std_logic lab=yn6}
-C {devices/lab_pin.sym} 800 1470 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1410 0 0 {name=l215 sig_type=std_logic lab=yn6}
+C {devices/lab_pin.sym} 800 1470 0 0 {name=l216 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1000 1440 0 0 {name=CWyn7 m=1 value=1f}
-C {devices/lab_pin.sym} 1000 1410 0 0 {name=l224 sig_type=std_logic lab=yn7}
-C {devices/lab_pin.sym} 1000 1470 0 0 {name=l225 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 1410 0 0 {name=l217 sig_type=std_logic lab=yn7}
+C {devices/lab_pin.sym} 1000 1470 0 0 {name=l218 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1200 1440 0 0 {name=CWyn8 m=1 value=1f}
-C {devices/lab_pin.sym} 1200 1410 0 0 {name=l226 sig_type=std_logic lab=yn8}
-C {devices/lab_pin.sym} 1200 1470 0 0 {name=l227 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 1410 0 0 {name=l219 sig_type=std_logic lab=yn8}
+C {devices/lab_pin.sym} 1200 1470 0 0 {name=l220 sig_type=std_logic lab=vss}
 C {devices/iopin.sym} -400 -180 0 0 {name=p1 lab=col}
 C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=vgn}
-C {devices/iopin.sym} -400 -120 0 0 {name=p4 lab=vcp}
-C {devices/iopin.sym} -400 -100 0 0 {name=p5 lab=vcn}
-C {devices/iopin.sym} -400 -80 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -400 -120 0 0 {name=p4 lab=vgp}
+C {devices/iopin.sym} -400 -100 0 0 {name=p5 lab=repm}
+C {devices/iopin.sym} -400 -80 0 0 {name=p6 lab=vcp}
+C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vcn}
+C {devices/iopin.sym} -400 -40 0 0 {name=p8 lab=vddi}
+C {devices/iopin.sym} -400 -20 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -400 0 0 0 {name=p10 lab=vss}

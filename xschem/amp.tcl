@@ -8,7 +8,6 @@ set n_unit {4.8 2.5}
 set n_cascode {6 1}
 set n_input {45 1}
 set p_input {75 1}
-set mim_side 32
 
 schematic::begin amp
 
@@ -16,8 +15,11 @@ schematic::begin amp
 schematic::port col left
 schematic::port out right
 schematic::port vgn left
+schematic::port vgp left
+schematic::port repm left
 schematic::port vcp left
 schematic::port vcn left
+schematic::port vddi top
 schematic::port vdd top
 schematic::port vss bottom
 
@@ -26,7 +28,7 @@ schematic::text "column load includes the n-well and deep n-well of the input de
 # PMOS HALF, INPUT SIDE
 schematic::nmos MNI ap vgn col col {*}$n_input -note "near weak inversion for gm, p-well on col"
 schematic::pmos MPCI ap vcp xp vdd {*}$p_cascode -note "input-side cascode as in the array"
-schematic::pmos MPD xp gp vdd vdd {*}$p_unit -note "unit, gm/Id 8 and 26 um2 for matching"
+schematic::pmos MPD xp gp vddi vdd {*}$p_unit -note "unit, gm/Id 8 and 26 um2 for matching, source on its own pin"
 schematic::res RP ap gp vss 1 400 -note "compensation, see notes"
 schematic::row
 
@@ -60,9 +62,6 @@ schematic::row
 # INPUT GATE REPLICA
 schematic::nmos MNR vgn vgn repm repm {*}$n_input -note "replica of MNI"
 schematic::pmos MPR vgp vgp repm repm {*}$p_input -note "replica of MPI"
-schematic::res RB vgp vss vss 1 210 -note "sets vgp, column near 1.4 V"
-schematic::mim CGN vgn vss $mim_side $mim_side -note "keeps replica noise off the input gates"
-schematic::mim CGP vgp vss $mim_side $mim_side -note "keeps replica noise off the input gates"
 schematic::row
 
 # WIRE LOAD

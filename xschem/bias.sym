@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 140 60 140 {}
-L 4 -60 -20 -60 140 {}
-L 4 60 -20 60 140 {}
+L 4 -60 180 60 180 {}
+L 4 -60 -20 -60 180 {}
+L 4 60 -20 60 180 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=iref dir=inout}
 L 4 -80 0 -60 0 {}
 T {iref} -55 -6 0 0 0.2 0.2 {}
@@ -23,23 +23,29 @@ T {vbpc} 55 14 0 1 0.2 0.2 {}
 B 5 77.5 37.5 82.5 42.5 {name=irep dir=inout}
 L 4 60 40 80 40 {}
 T {irep} 55 34 0 1 0.2 0.2 {}
-B 5 77.5 57.5 82.5 62.5 {name=vcp dir=inout}
+B 5 77.5 57.5 82.5 62.5 {name=isink dir=inout}
 L 4 60 60 80 60 {}
-T {vcp} 55 54 0 1 0.2 0.2 {}
-B 5 77.5 77.5 82.5 82.5 {name=vcn dir=inout}
+T {isink} 55 54 0 1 0.2 0.2 {}
+B 5 77.5 77.5 82.5 82.5 {name=repm dir=inout}
 L 4 60 80 80 80 {}
-T {vcn} 55 74 0 1 0.2 0.2 {}
-B 5 77.5 97.5 82.5 102.5 {name=idac dir=inout}
+T {repm} 55 74 0 1 0.2 0.2 {}
+B 5 77.5 97.5 82.5 102.5 {name=vcp dir=inout}
 L 4 60 100 80 100 {}
-T {idac} 55 94 0 1 0.2 0.2 {}
-B 5 77.5 117.5 82.5 122.5 {name=icmp dir=inout}
+T {vcp} 55 94 0 1 0.2 0.2 {}
+B 5 77.5 117.5 82.5 122.5 {name=vcn dir=inout}
 L 4 60 120 80 120 {}
-T {icmp} 55 114 0 1 0.2 0.2 {}
+T {vcn} 55 114 0 1 0.2 0.2 {}
+B 5 77.5 137.5 82.5 142.5 {name=idac dir=inout}
+L 4 60 140 80 140 {}
+T {idac} 55 134 0 1 0.2 0.2 {}
+B 5 77.5 157.5 82.5 162.5 {name=icmp dir=inout}
+L 4 60 160 80 160 {}
+T {icmp} 55 154 0 1 0.2 0.2 {}
 B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
 L 4 0 -40 0 -20 {}
 T {vdd} 5 -18 0 0 0.2 0.2 {}
-B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
-L 4 0 140 0 160 {}
-T {vss} 5 126 0 0 0.2 0.2 {}
+B 5 -2.5 197.5 2.5 202.5 {name=vss dir=inout}
+L 4 0 180 0 200 {}
+T {vss} 5 166 0 0 0.2 0.2 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}
-T {@symname} -60 165 0 0 0.25 0.25 {}
+T {@symname} -60 205 0 0 0.25 0.25 {}
