@@ -6,10 +6,11 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIG := signoff/channel.toml
+AMP_CONFIG := signoff/amp.toml
 
 .PHONY: all netlist schematics check-schematics logic test test-measure signoff channel clean
 
-all: netlist logic
+all: netlist logic layout
 
 # SCHEMATICS
 # Cells with a table xschem/CELL.tcl are typed out from it; the others are drawn by hand.
@@ -44,6 +45,25 @@ $(BUILD)/logic/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# LAYOUT
+# Magic draws the amplifier in build/layout, where the generators' subcells land too.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout:
+	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/amp.tcl) \
+	  </dev/null >amp.log 2>&1
+	@! grep -E 'Error|must be at least' $(BUILD)/layout/amp.log
+	@grep '^amp: ' $(BUILD)/layout/amp.log
+
+layout-png: layout
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
+	  view.load_layout(sys.argv[1], True); view.max_hier(); view.zoom_fit(); \
+	  view.save_image(sys.argv[2], 400, 1150)' $(BUILD)/layout/amp.gds doc/amp_layout.png
+
 # TESTS AND SIGN-OFF
 test: check-schematics test-measure signoff
 
@@ -52,10 +72,17 @@ test-measure:
 
 signoff: all
 	@echo "signoff/pending:"; cat signoff/pending
+	signoff run $(AMP_CONFIG)
 	signoff run $(CONFIG)
 
 channel: all
 	signoff sim $(CONFIG) channel --corner tt
+
+# CROSSINGS
+# Run once outside CI, before the corners count as closed.
+.PHONY: crossings
+crossings: all
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -3,13 +3,13 @@
 + vdd vddi vlogic vss
 
 * BIAS
-xbias iref vbp vbpc vgn vgp repm vcp vcn idac icmp vdd vss bias
+xbias iref vbp vbpc vgn vgp repm vcp vcn vcpi vcni idac icmp vdd vss bias
 
 * DARK LEVEL
 xdark col calh calhb vbp vbpc vdd vss dark_source
 
 * AMPLIFIER
-xamp col out vgn vgp repm vcp vcn vddi vdd vss amp
+xamp col out vgn vgp repm vcp vcn vcpi vcni vddi vdd vss amp
 
 * TRIM
 xdac out d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 idac vdd vss trim_dac
@@ -38,6 +38,8 @@ cwvgp vgp vss 5f
 cwrepm repm vss 5f
 cwvcp vcp vss 5f
 cwvcn vcn vss 5f
+cwvcpi vcpi vss 5f
+cwvcni vcni vss 5f
 cwvbp vbp vss 5f
 cwvbpc vbpc vss 5f
 cwidac idac vss 5f

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 120 60 120 {}
-L 4 -60 -20 -60 120 {}
-L 4 60 -20 60 120 {}
+L 4 -60 160 60 160 {}
+L 4 -60 -20 -60 160 {}
+L 4 60 -20 60 160 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=col dir=inout}
 L 4 -80 0 -60 0 {}
 T {col} -55 -6 0 0 0.2 0.2 {}
@@ -32,14 +32,20 @@ T {vcp} -55 74 0 0 0.2 0.2 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=vcn dir=inout}
 L 4 -80 100 -60 100 {}
 T {vcn} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vcpi dir=inout}
+L 4 -80 120 -60 120 {}
+T {vcpi} -55 114 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vcni dir=inout}
+L 4 -80 140 -60 140 {}
+T {vcni} -55 134 0 0 0.2 0.2 {}
 B 5 -22.5 -42.5 -17.5 -37.5 {name=vddi dir=inout}
 L 4 -20 -40 -20 -20 {}
 T {vddi} -15 -18 0 0 0.2 0.2 {}
 B 5 17.5 -42.5 22.5 -37.5 {name=vdd dir=inout}
 L 4 20 -40 20 -20 {}
 T {vdd} 25 -18 0 0 0.2 0.2 {}
-B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
-L 4 0 120 0 140 {}
-T {vss} 5 106 0 0 0.2 0.2 {}
+B 5 -2.5 177.5 2.5 182.5 {name=vss dir=inout}
+L 4 0 160 0 180 {}
+T {vss} 5 146 0 0 0.2 0.2 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}
-T {@symname} -60 145 0 0 0.25 0.25 {}
+T {@symname} -60 185 0 0 0.25 0.25 {}

@@ -2,10 +2,10 @@
 source [file join [file dirname [info script]] .. scripts schematic.tcl]
 
 # SIZES
-set p_unit {11 2.4}
-set p_cascode {13 1}
-set n_unit {4.8 2.5}
-set n_cascode {6 1}
+set p_unit {13.5 2.95}
+set p_cascode {39 1}
+set n_unit {5.9 3.05}
+set n_cascode {18 1}
 set n_input {45 1}
 set p_input {75 1}
 
@@ -19,6 +19,8 @@ schematic::port vgp left
 schematic::port repm left
 schematic::port vcp left
 schematic::port vcn left
+schematic::port vcpi left
+schematic::port vcni left
 schematic::port vddi top
 schematic::port vdd top
 schematic::port vss bottom
@@ -27,7 +29,7 @@ schematic::text "column load includes the n-well and deep n-well of the input de
 
 # PMOS HALF, INPUT SIDE
 schematic::nmos MNI ap vgn col col {*}$n_input -note "near weak inversion for gm, p-well on col"
-schematic::pmos MPCI ap vcp xp vdd {*}$p_cascode -note "input-side cascode as in the array"
+schematic::pmos MPCI ap vcpi xp vdd {*}$p_cascode -note "input-side cascode as in the array, on its own gate line"
 schematic::pmos MPD xp gp vddi vdd {*}$p_unit -note "unit, gm/Id 8 and 26 um2 for matching, source on its own pin"
 schematic::res RP ap gp vss 1 400 -note "compensation, see notes"
 schematic::row
@@ -44,7 +46,7 @@ schematic::row
 
 # NMOS HALF, INPUT SIDE
 schematic::pmos MPI an vgp col col {*}$p_input -note "near weak inversion for gm, n-well on col"
-schematic::nmos MNCI an vcn xn vss {*}$n_cascode -note "input-side cascode as in the array"
+schematic::nmos MNCI an vcni xn vss {*}$n_cascode -note "input-side cascode as in the array, on its own gate line"
 schematic::nmos MND xn gn vss vss {*}$n_unit -note "unit, gm/Id 8 and 12 um2 for matching"
 schematic::res RN an gn vss 1 330 -note "compensation, see notes"
 schematic::row
@@ -63,16 +65,5 @@ schematic::row
 schematic::nmos MNR vgn vgn repm repm {*}$n_input -note "replica of MNI"
 schematic::pmos MPR vgp vgp repm repm {*}$p_input -note "replica of MPI"
 schematic::row
-
-# WIRE LOAD
-foreach {net value} {col 150f ap 10f gp 20f xp 2f an 10f gn 15f xn 2f out 20f vgn 5f vgp 5f repm 2f} {
-    schematic::load CW$net $net $value
-}
-for {set k 1} {$k <= 8} {incr k} {
-    schematic::load CWyp$k yp$k 1f
-}
-for {set k 1} {$k <= 8} {incr k} {
-    schematic::load CWyn$k yn$k 1f
-}
 
 schematic::write [lindex $argv 0]

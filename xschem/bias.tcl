@@ -17,6 +17,8 @@ schematic::port isink right
 schematic::port repm right
 schematic::port vcp right
 schematic::port vcn right
+schematic::port vcpi right
+schematic::port vcni right
 schematic::port idac right
 schematic::port icmp right
 schematic::port vdd top
@@ -33,38 +35,62 @@ schematic::row
 # SINK REFERENCE AND AMPLIFIER CASCODE GATES
 schematic::pmos MPBN vbn vbp vdd vdd {*}$p_half -note "half current"
 schematic::nmos MNBN vbn vbn vss vss 5 4 -note "sink reference, 2.5 uA"
-schematic::pmos MPCN vcn vbp vdd vdd {*}$p_half -note "half current"
-schematic::nmos MNCN vcn vcn vss vss 1 6 -note "VGS of the cascode plus unit margin"
-schematic::pmos MPCP vcp vcp vdd vdd 2 5.5 -note "VSG of the cascode plus unit margin"
-schematic::nmos MNCP vcp vbn vss vss 5 4 -note "copy of the sink reference, 2.5 uA"
+schematic::pmos MPCN vcn vbp vdd vdd 17 5 -note "about 20 uA, a low impedance for the kicked array line"
+schematic::nmos MNCN1 vcn vcn vss vss 0.86 3.05 -note "unit at 4x density, VGS of the cascode plus unit margin"
+schematic::nmos MNCN2 vcn vcn vss vss 0.86 3.05 -note "eight copies of MNCNI, since a narrow device shifts VT"
+schematic::nmos MNCN3 vcn vcn vss vss 0.86 3.05 -note ""
+schematic::nmos MNCN4 vcn vcn vss vss 0.86 3.05 -note ""
+schematic::nmos MNCN5 vcn vcn vss vss 0.86 3.05 -note ""
+schematic::nmos MNCN6 vcn vcn vss vss 0.86 3.05 -note ""
+schematic::nmos MNCN7 vcn vcn vss vss 0.86 3.05 -note ""
+schematic::nmos MNCN8 vcn vcn vss vss 0.86 3.05 -note ""
+schematic::nmos MKCN vss vcn vss vss 20 20 -note "bypass, about 1 pF against the array kick"
+schematic::nmos MNCP vcp vbn vss vss 40 4 -note "20 uA, a low impedance for the kicked array line"
+schematic::pmos MPCP1 vcp vcp vdd vdd 1.75 2.95 -note "unit at 4x density, VSG of the cascode plus unit margin"
+schematic::pmos MPCP2 vcp vcp vdd vdd 1.75 2.95 -note "eight copies of MPCPI"
+schematic::pmos MPCP3 vcp vcp vdd vdd 1.75 2.95 -note ""
+schematic::pmos MPCP4 vcp vcp vdd vdd 1.75 2.95 -note ""
+schematic::pmos MPCP5 vcp vcp vdd vdd 1.75 2.95 -note ""
+schematic::pmos MPCP6 vcp vcp vdd vdd 1.75 2.95 -note ""
+schematic::pmos MPCP7 vcp vcp vdd vdd 1.75 2.95 -note ""
+schematic::pmos MPCP8 vcp vcp vdd vdd 1.75 2.95 -note ""
+schematic::pmos MKCP vdd vcp vdd vdd 20 20 -note "bypass, about 1 pF against the array kick"
+schematic::pmos MPCNI vcni vbp vdd vdd {*}$p_half -note "half current"
+schematic::nmos MNCNI vcni vcni vss vss 0.86 3.05 -note "copy of MNCN at its density, for the input-side cascode"
+schematic::pmos MPCPI vcpi vcpi vdd vdd 1.75 2.95 -note "copy of MPCP at its density, for the input-side cascode"
+schematic::nmos MNCPI vcpi vbn vss vss 5 4 -note "copy of the sink reference, 2.5 uA"
 schematic::row
 
 # BRANCH CURRENTS
 schematic::pmos MPREP irep vbp vdd vdd {*}$p_reference -note "replica current"
 schematic::nmos MNDAC idac vbn vss vss 2.1 4 -note "1 uA"
 schematic::nmos MNCMP icmp vbn vss vss 4 4 -note "2 uA"
-schematic::nmos MNSINK isink vbn vss vss 10 4 -note "replica current out of vgp"
+schematic::pmos MPSR vbs vbp vdd vdd {*}$p_half -note "2.5 uA for the vgp sink reference"
+schematic::nmos MNSR vbs vbs vss vss 20 4 -note "weak inversion, so vgp may sit near 0.1 V"
+schematic::nmos MNSINK isink vbs vss vss 40 4 -note "5 uA out of vgp at the density of MNSR"
 schematic::row
 
 # COLUMN WINDOW
-schematic::pmos MPDW xw vtop vdd vdd 11 2.4 -note "P mirror diode replica"
-schematic::pmos MPCW vtop vcp xw vdd 13 1 -note "with its cascode"
-schematic::res RWP vtop vmw vss 1 225 -note "midpoint of the window"
-schematic::res RWN vmw vbot vss 1 225 -note "equal to RWP"
-schematic::nmos MNCW vbot vcn xwn vss 6 1 -note "N mirror diode replica with its cascode"
-schematic::nmos MNDW xwn vbot vss vss 4.8 2.5 -note "N mirror diode replica"
+schematic::pmos MPDW xw vtop vdd vdd 13.5 2.95 -note "P mirror diode replica"
+schematic::pmos MPCW vtop vcpi xw vdd 39 1 -note "with its cascode"
+schematic::res RWP vtop vmw vss 1 200 -note "window point a little above the middle, for vgp"
+schematic::res RWN vmw vbot vss 1 250 -note "with RWP about 5 uA at 3.0 V"
+schematic::nmos MNCW vbot vcni xwn vss 18 1 -note "N mirror diode replica with its cascode"
+schematic::nmos MNDW xwn vbot vss vss 5.9 3.05 -note "N mirror diode replica"
 schematic::row
 
 # WINDOW FOLLOWER
-schematic::nmos MOT otail vbn vss vss 5 4 -note "2.5 uA tail"
-schematic::nmos MOA oa vmw otail vss 10 2 -note "window midpoint in"
-schematic::nmos MOB repm repm otail vss 10 2 -note "replica common node fed back"
-schematic::pmos MOLA oa oa vdd vdd 4 4 -note "mirror load"
-schematic::pmos MOLB repm oa vdd vdd 4 4 -note "mirror load"
+schematic::nmos MOT otail vbn vss vss 40 4 -note "20 uA tail, fast against the gate-line capacitors"
+schematic::nmos MOA oa vmw otail vss 40 2 -note "window midpoint in"
+schematic::nmos MOB repm repm otail vss 40 2 -note "replica common node fed back"
+schematic::pmos MOLA oa oa vdd vdd 16 4 -note "mirror load"
+schematic::pmos MOLB repm oa vdd vdd 16 4 -note "mirror load"
+schematic::mim CGN irep vss 32 32 -note "2 pF, keeps replica and sink noise off the input gates"
+schematic::mim CGP isink vss 32 32 -note "2 pF, as CGN"
 schematic::row
 
 # WIRE LOAD
-foreach {net value} {iref 10f vbp 30f vbpc 20f xr 2f vbn 10f vcn 20f vcp 20f irep 10f idac 10f icmp 10f isink 5f repm 10f vtop 5f vmw 5f vbot 5f otail 2f oa 2f} {
+foreach {net value} {iref 10f vbp 30f vbpc 20f xr 2f vbn 10f vcn 20f vcp 20f vcpi 10f vcni 10f irep 10f idac 10f icmp 10f isink 5f vbs 3f repm 10f vtop 5f vmw 5f vbot 5f otail 2f oa 2f} {
     schematic::load CW$net $net $value
 }
 

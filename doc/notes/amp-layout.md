@@ -1,0 +1,59 @@
+# Drawn amplifier
+
+The amplifier is drawn by `layout/amp.tcl`, which `make layout` runs in Magic in batch. Every device comes from the kit's generators, and the script adds only taps, wells, wires and labels. The cell is 56.6 um wide and 162.6 um tall (9200 um2), so it fits a column pitch of 56.6 um. `make layout-png` renders `doc/amp_layout.png` from the built GDS with KLayout. The PNG is a generated file.
+
+## Floorplan
+
+The cell is a stack of blocks, from the top:
+
+- the P output mirror, units above their cascodes, in one n-well with an n-tap ring on vdd
+- the N output mirror, cascodes above their units, in the substrate with a p-tap ring on vss
+- the compensation resistors RP and RN side by side
+- the input devices MNI and MPI, and below them their replicas MNR and MPR
+
+The resistors and the input devices share one p-tap ring on vss. Between the rows of a block lie routing channels. Every channel holds horizontal metal2 buses, one per net, and each device terminal reaches its bus by a vertical metal1 stub. A net with buses in more than one channel is joined by a vertical metal3 trunk, placed near the middle of its connections. Each bus runs only from its first to its last connection. With full-width buses the extracted wiring on out was 108 fF and on ap 57 fF. Trimmed buses brought these to 101 fF and 35 fF, and raised the extracted bandwidth at ss_hot from 6.70 to 7.35 MHz with the bias cell as it then stood.
+
+Each input device sits in its own tap ring, tied to its source (col for MNI and MPI, repm for the replicas). The PMOS rings sit in their own n-wells. The NMOS rings sit inside a deep n-well drawn by the kit's `mvdeep_nwell_draw`, whose n-well ring is tapped to vdd. The rings carry metal on one side only, so that the drain and source strips can leave in metal1 across the tap's local interconnect. The extracted netlist holds no `_dw` net and no `Rfloat`, and the bulk of every input device and replica is its source.
+
+Every port is labelled on its metal2 bus.
+
+## Matching
+
+- Each output mirror is a row of eleven columns: a dummy, four units, the diode, four units and a dummy. The diode therefore sits at the centroid of its eight units, and every unit has a neighbour on both sides.
+- Each unit stands over or under its own cascode. The unit's drain strip and the cascode's source strip share one x, so each unit-to-cascode link is the same straight metal1 line. The input-side cascode is drawn in the diode's column exactly as the output cascodes are drawn in theirs.
+- The dummies have every terminal on the rail of their half, so LVS drops them.
+- The resistors are cut into strips of equal length (12 of 33.3 um for RP, 10 of 33 um for RN), an even count so that both ends land at the bottom, and joined in series by metal1. One dummy strip at each side of each resistor is shorted and tied to vss. LVS merges the series strips into the schematic's one resistor.
+- Every size is a variable at the top of the script. The net of the output units' gates is one too (`p_unit_gate`, `n_unit_gate`), and the script draws clean with the units' gates on ap and an, which the compensation study may choose.
+
+## Results
+
+| check | result | run |
+|---|---|---|
+| DRC, KLayout's deck and Magic's full rules | 0 errors | `signoff run signoff/amp.toml --only drc` |
+| LVS | match, see the open item below | `signoff extract signoff/amp.toml amp` |
+| layout fault `amp_layout_cascode_drain` | caught by LVS | `signoff run` with the schematic's wire loads removed |
+
+-3 dB bandwidth of `amp_ac` (limit at least 6 MHz), from `signoff sim signoff/amp.toml amp_ac --corner CORNER`, with and without `--schematic`:
+
+| corner | extracted, MHz | schematic, MHz |
+|---|---|---|
+| tt | 9.26 | 9.99 |
+| ss_hot | 7.53 | 8.11 |
+| ss_cold | 9.97 | 10.91 |
+| ff_cold | 11.20 | 12.05 |
+| sf_cold | 9.85 | 10.69 |
+
+The bench shows no peaking at any corner. The extracted figures were run against a copy of the schematic netlist without its estimated wire loads, because of the open item below. The extraction itself does not read the schematic.
+
+## Open item
+
+`signoff run signoff/amp.toml` fails LVS because the schematic netlist still holds its estimated wire loads (`CWcol`, `CWap` and the others), which LVS refuses as ideal elements that can't be drawn. The fault then fails too, because LVS has no passing item to turn. A drawn block loses its estimated wire loads, so the wire-load section of `xschem/amp.tcl` must go. With a copy of the netlist without those lines the whole run ends SIGNOFF PASS in about 12 s.
+
+## Failures met while drawing
+
+- The kit's `via1_draw`, `via2_draw` and `mcon_draw` measure their box as if it were in internal units. Under `units microns` they refused every box ("Via1 width must be at least 0.26um"), drew nothing and let the script go on. They are now called under `units internal`, and `make layout` fails on that message.
+- The cascodes grew from 13/1 to 39/1 (P) and from 6/1 to 18/1 (N) while the layout was drawn, and LVS reported the widths. They are drawn with two fingers, source in the middle over the unit's drain, so the rows stay within the column pitch. The input-side cascodes then got their own gate lines (vcpi, vcni), which are buses and ports of their own.
+- LVS found a `sky130_fd_pr__cap_var` between vdd and vss. The two-finger cascode of the left dummy reached across the n-tap ring, and poly over the tap diffusion extracts as a varactor. The first column is now placed from the reach of both devices in a column.
+- Magic flagged metal1 spacing at the ring corners, where the contact's metal stood 5 nm proud of the ring's side. The ring's sides are now drawn in metal1 as wide as the contact's metal, and the contacts stop 0.4 um short of each corner.
+- Magic and KLayout flagged metal1 and via spacing between a unit's source stub and the outer drain stub of the next column's dummy cascode, both on the rail bus. The column pitch now keeps those stubs 0.8 um apart, which sets it at 4.9 um.
+- Magic's LU.3 flagged P diffusion more than 15 um from an n-tap in the middle of the P cascode row. A tap line now runs across each mirror's link channel between the ring's sides.
