@@ -1,8 +1,8 @@
 # SIZES
 # Total width, length and finger count; a cascode takes one or two fingers.
-set p_unit {13.5 2.95 1}
+set p_unit {12.3 2.7 1}
 set p_cascode {39 1 2}    ;# two fingers, source in the middle over the unit's drain
-set n_unit {5.9 3.05 1}
+set n_unit {5.4 2.8 1}
 set n_cascode {18 1 2}
 set n_input {45 1 5}      ;# fits its deep n-well inside half the cell width
 set p_input {75 1 10}     ;# short fingers keep the input row low

@@ -18,54 +18,54 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=vcpi}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {input-side cascode as in the array, on its own gate line} 230 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MPD W=13.5 L=2.95 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MPD W=12.3 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=vddi}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {unit, gm/Id 8 and 26 um2 for matching, source on its own pin} 430 -50 0 0 0.2 0.2 {}
+T {unit near gm/Id 8, 33 um2 for matching, source on its own pin} 430 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RP W=1 L=400 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {compensation, see notes} 630 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 160 0 0 {name=MPU1 W=13.5 L=2.95 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 160 0 0 {name=MPU1 W=12.3 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l17 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l18 sig_type=std_logic lab=yp1}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l19 sig_type=std_logic lab=vdd}
 T {unit} 30 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 160 0 0 {name=MPU2 W=13.5 L=2.95 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 160 0 0 {name=MPU2 W=12.3 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l21 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 220 190 0 0 {name=l22 sig_type=std_logic lab=yp2}
 C {devices/lab_pin.sym} 220 160 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 160 0 0 {name=MPU3 W=13.5 L=2.95 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 160 0 0 {name=MPU3 W=12.3 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l25 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 420 190 0 0 {name=l26 sig_type=std_logic lab=yp3}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 160 0 0 {name=MPU4 W=13.5 L=2.95 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 160 0 0 {name=MPU4 W=12.3 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l29 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 620 190 0 0 {name=l30 sig_type=std_logic lab=yp4}
 C {devices/lab_pin.sym} 620 160 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 160 0 0 {name=MPU5 W=13.5 L=2.95 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 160 0 0 {name=MPU5 W=12.3 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 160 0 0 {name=l33 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 820 190 0 0 {name=l34 sig_type=std_logic lab=yp5}
 C {devices/lab_pin.sym} 820 160 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 160 0 0 {name=MPU6 W=13.5 L=2.95 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 160 0 0 {name=MPU6 W=12.3 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 160 0 0 {name=l37 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1020 190 0 0 {name=l38 sig_type=std_logic lab=yp6}
 C {devices/lab_pin.sym} 1020 160 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 160 0 0 {name=MPU7 W=13.5 L=2.95 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 160 0 0 {name=MPU7 W=12.3 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 160 0 0 {name=l41 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1220 190 0 0 {name=l42 sig_type=std_logic lab=yp7}
 C {devices/lab_pin.sym} 1220 160 0 0 {name=l43 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 160 0 0 {name=MPU8 W=13.5 L=2.95 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 160 0 0 {name=MPU8 W=12.3 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1420 130 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 160 0 0 {name=l45 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1420 190 0 0 {name=l46 sig_type=std_logic lab=yp8}
@@ -123,54 +123,54 @@ C {devices/lab_pin.sym} 180 480 0 0 {name=l85 sig_type=std_logic lab=vcni}
 C {devices/lab_pin.sym} 220 510 0 0 {name=l86 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 220 480 0 0 {name=l87 sig_type=std_logic lab=vss}
 T {input-side cascode as in the array, on its own gate line} 230 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 480 0 0 {name=MND W=5.9 L=3.05 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 480 0 0 {name=MND W=5.4 L=2.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l88 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 380 480 0 0 {name=l89 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 420 510 0 0 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {unit, gm/Id 8 and 12 um2 for matching} 430 430 0 0 0.2 0.2 {}
+T {unit near gm/Id 8, 15 um2 for matching} 430 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 480 0 0 {name=RN W=1 L=330 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 450 0 0 {name=l92 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 600 510 0 0 {name=l93 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 580 480 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {compensation, see notes} 630 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 640 0 0 {name=MNU1 W=5.9 L=3.05 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 640 0 0 {name=MNU1 W=5.4 L=2.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l95 sig_type=std_logic lab=yn1}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l96 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l97 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {unit} 30 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 640 0 0 {name=MNU2 W=5.9 L=3.05 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 640 0 0 {name=MNU2 W=5.4 L=2.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 610 0 0 {name=l99 sig_type=std_logic lab=yn2}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l100 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 220 670 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 640 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 640 0 0 {name=MNU3 W=5.9 L=3.05 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 640 0 0 {name=MNU3 W=5.4 L=2.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 610 0 0 {name=l103 sig_type=std_logic lab=yn3}
 C {devices/lab_pin.sym} 380 640 0 0 {name=l104 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l105 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 640 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 640 0 0 {name=MNU4 W=5.9 L=3.05 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 640 0 0 {name=MNU4 W=5.4 L=2.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 610 0 0 {name=l107 sig_type=std_logic lab=yn4}
 C {devices/lab_pin.sym} 580 640 0 0 {name=l108 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 620 670 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 640 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 640 0 0 {name=MNU5 W=5.9 L=3.05 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 640 0 0 {name=MNU5 W=5.4 L=2.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 610 0 0 {name=l111 sig_type=std_logic lab=yn5}
 C {devices/lab_pin.sym} 780 640 0 0 {name=l112 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 640 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 640 0 0 {name=MNU6 W=5.9 L=3.05 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 640 0 0 {name=MNU6 W=5.4 L=2.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 610 0 0 {name=l115 sig_type=std_logic lab=yn6}
 C {devices/lab_pin.sym} 980 640 0 0 {name=l116 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1020 670 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 640 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 640 0 0 {name=MNU7 W=5.9 L=3.05 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 640 0 0 {name=MNU7 W=5.4 L=2.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 610 0 0 {name=l119 sig_type=std_logic lab=yn7}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l120 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 640 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 640 0 0 {name=MNU8 W=5.9 L=3.05 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 640 0 0 {name=MNU8 W=5.4 L=2.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1420 610 0 0 {name=l123 sig_type=std_logic lab=yn8}
 C {devices/lab_pin.sym} 1380 640 0 0 {name=l124 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1420 670 0 0 {name=l125 sig_type=std_logic lab=vss}

@@ -2,9 +2,9 @@
 source [file join [file dirname [info script]] .. scripts schematic.tcl]
 
 # SIZES
-set p_unit {13.5 2.95}
+set p_unit {12.3 2.7}
 set p_cascode {39 1}
-set n_unit {5.9 3.05}
+set n_unit {5.4 2.8}
 set n_cascode {18 1}
 set n_input {45 1}
 set p_input {75 1}
@@ -30,7 +30,7 @@ schematic::text "column load includes the n-well and deep n-well of the input de
 # PMOS HALF, INPUT SIDE
 schematic::nmos MNI ap vgn col col {*}$n_input -note "near weak inversion for gm, p-well on col"
 schematic::pmos MPCI ap vcpi xp vdd {*}$p_cascode -note "input-side cascode as in the array, on its own gate line"
-schematic::pmos MPD xp gp vddi vdd {*}$p_unit -note "unit, gm/Id 8 and 26 um2 for matching, source on its own pin"
+schematic::pmos MPD xp gp vddi vdd {*}$p_unit -note "unit near gm/Id 8, 33 um2 for matching, source on its own pin"
 schematic::res RP ap gp vss 1 400 -note "compensation, see notes"
 schematic::row
 
@@ -47,7 +47,7 @@ schematic::row
 # NMOS HALF, INPUT SIDE
 schematic::pmos MPI an vgp col col {*}$p_input -note "near weak inversion for gm, n-well on col"
 schematic::nmos MNCI an vcni xn vss {*}$n_cascode -note "input-side cascode as in the array, on its own gate line"
-schematic::nmos MND xn gn vss vss {*}$n_unit -note "unit, gm/Id 8 and 12 um2 for matching"
+schematic::nmos MND xn gn vss vss {*}$n_unit -note "unit near gm/Id 8, 15 um2 for matching"
 schematic::res RN an gn vss 1 330 -note "compensation, see notes"
 schematic::row
 

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] .. scripts schematic.tcl]
 
 # SIZES
 set p_reference {17 20}
-set p_half {8.5 20}
+set p_half {4.25 20}
 set p_reference_cascode {10 2}
 
 schematic::begin bias
@@ -25,44 +25,45 @@ schematic::port vdd top
 schematic::port vss bottom
 
 # REFERENCE AND CASCODE GATE
-schematic::pmos MPREF xr vbp vdd vdd {*}$p_reference -note "strong inversion, matches the dark source"
+schematic::pmos MPREF1 xs vbp vdd vdd {*}$p_reference -note "stack of two, 17/40 and 680 um2, matches the dark source"
+schematic::pmos MPREF2 xr vbp xs vdd {*}$p_reference -note ""
 schematic::pmos MPREFC iref vbpc xr vdd {*}$p_reference_cascode -note "cascode as in the dark source"
 schematic::res RF iref vbp vss 1 300 -note "filters reference noise off the gate line"
-schematic::pmos MPBC vbpc vbpc vdd vdd 1.5 9 -note "long for a low cascode gate"
+schematic::pmos MPBC vbpc vbpc vdd vdd 1 14 -note "long for a low cascode gate, the stacks need 0.6 V"
 schematic::nmos MNBC vbpc vbn vss vss 5 4 -note "copy of the sink reference, 2.5 uA"
 schematic::row
 
 # SINK REFERENCE AND AMPLIFIER CASCODE GATES
 schematic::pmos MPBN vbn vbp vdd vdd {*}$p_half -note "half current"
 schematic::nmos MNBN vbn vbn vss vss 5 4 -note "sink reference, 2.5 uA"
-schematic::pmos MPCN vcn vbp vdd vdd 17 5 -note "about 20 uA, a low impedance for the kicked array line"
-schematic::nmos MNCN1 vcn vcn vss vss 0.86 3.05 -note "unit at 4x density, VGS of the cascode plus unit margin"
-schematic::nmos MNCN2 vcn vcn vss vss 0.86 3.05 -note "eight copies of MNCNI, since a narrow device shifts VT"
-schematic::nmos MNCN3 vcn vcn vss vss 0.86 3.05 -note ""
-schematic::nmos MNCN4 vcn vcn vss vss 0.86 3.05 -note ""
-schematic::nmos MNCN5 vcn vcn vss vss 0.86 3.05 -note ""
-schematic::nmos MNCN6 vcn vcn vss vss 0.86 3.05 -note ""
-schematic::nmos MNCN7 vcn vcn vss vss 0.86 3.05 -note ""
-schematic::nmos MNCN8 vcn vcn vss vss 0.86 3.05 -note ""
+schematic::pmos MPCN vcn vbp vdd vdd 34 20 -note "about 20 uA, a low impedance for the kicked array line"
+schematic::nmos MNCN1 vcn vcn vss vss 0.79 2.8 -note "unit at 4x density, VGS of the cascode plus unit margin"
+schematic::nmos MNCN2 vcn vcn vss vss 0.79 2.8 -note "eight copies of MNCNI, since a narrow device shifts VT"
+schematic::nmos MNCN3 vcn vcn vss vss 0.79 2.8 -note ""
+schematic::nmos MNCN4 vcn vcn vss vss 0.79 2.8 -note ""
+schematic::nmos MNCN5 vcn vcn vss vss 0.79 2.8 -note ""
+schematic::nmos MNCN6 vcn vcn vss vss 0.79 2.8 -note ""
+schematic::nmos MNCN7 vcn vcn vss vss 0.79 2.8 -note ""
+schematic::nmos MNCN8 vcn vcn vss vss 0.79 2.8 -note ""
 schematic::nmos MKCN vss vcn vss vss 20 20 -note "bypass, about 1 pF against the array kick"
 schematic::nmos MNCP vcp vbn vss vss 40 4 -note "20 uA, a low impedance for the kicked array line"
-schematic::pmos MPCP1 vcp vcp vdd vdd 1.75 2.95 -note "unit at 4x density, VSG of the cascode plus unit margin"
-schematic::pmos MPCP2 vcp vcp vdd vdd 1.75 2.95 -note "eight copies of MPCPI"
-schematic::pmos MPCP3 vcp vcp vdd vdd 1.75 2.95 -note ""
-schematic::pmos MPCP4 vcp vcp vdd vdd 1.75 2.95 -note ""
-schematic::pmos MPCP5 vcp vcp vdd vdd 1.75 2.95 -note ""
-schematic::pmos MPCP6 vcp vcp vdd vdd 1.75 2.95 -note ""
-schematic::pmos MPCP7 vcp vcp vdd vdd 1.75 2.95 -note ""
-schematic::pmos MPCP8 vcp vcp vdd vdd 1.75 2.95 -note ""
+schematic::pmos MPCP1 vcp vcp vdd vdd 1.6 2.7 -note "unit at 4x density, VSG of the cascode plus unit margin"
+schematic::pmos MPCP2 vcp vcp vdd vdd 1.6 2.7 -note "eight copies of MPCPI"
+schematic::pmos MPCP3 vcp vcp vdd vdd 1.6 2.7 -note ""
+schematic::pmos MPCP4 vcp vcp vdd vdd 1.6 2.7 -note ""
+schematic::pmos MPCP5 vcp vcp vdd vdd 1.6 2.7 -note ""
+schematic::pmos MPCP6 vcp vcp vdd vdd 1.6 2.7 -note ""
+schematic::pmos MPCP7 vcp vcp vdd vdd 1.6 2.7 -note ""
+schematic::pmos MPCP8 vcp vcp vdd vdd 1.6 2.7 -note ""
 schematic::pmos MKCP vdd vcp vdd vdd 20 20 -note "bypass, about 1 pF against the array kick"
 schematic::pmos MPCNI vcni vbp vdd vdd {*}$p_half -note "half current"
-schematic::nmos MNCNI vcni vcni vss vss 0.86 3.05 -note "copy of MNCN at its density, for the input-side cascode"
-schematic::pmos MPCPI vcpi vcpi vdd vdd 1.75 2.95 -note "copy of MPCP at its density, for the input-side cascode"
+schematic::nmos MNCNI vcni vcni vss vss 0.79 2.8 -note "copy of MNCN at its density, for the input-side cascode"
+schematic::pmos MPCPI vcpi vcpi vdd vdd 1.6 2.7 -note "copy of MPCP at its density, for the input-side cascode"
 schematic::nmos MNCPI vcpi vbn vss vss 5 4 -note "copy of the sink reference, 2.5 uA"
 schematic::row
 
 # BRANCH CURRENTS
-schematic::pmos MPREP irep vbp vdd vdd {*}$p_reference -note "replica current"
+schematic::pmos MPREP irep vbp vdd vdd 8.5 20 -note "replica current, half the stack width"
 schematic::nmos MNDAC idac vbn vss vss 2.1 4 -note "1 uA"
 schematic::nmos MNCMP icmp vbn vss vss 4 4 -note "2 uA"
 schematic::pmos MPSR vbs vbp vdd vdd {*}$p_half -note "2.5 uA for the vgp sink reference"
@@ -71,12 +72,12 @@ schematic::nmos MNSINK isink vbs vss vss 40 4 -note "5 uA out of vgp at the dens
 schematic::row
 
 # COLUMN WINDOW
-schematic::pmos MPDW xw vtop vdd vdd 13.5 2.95 -note "P mirror diode replica"
+schematic::pmos MPDW xw vtop vdd vdd 12.3 2.7 -note "P mirror diode replica"
 schematic::pmos MPCW vtop vcpi xw vdd 39 1 -note "with its cascode"
 schematic::res RWP vtop vmw vss 1 200 -note "window point a little above the middle, for vgp"
 schematic::res RWN vmw vbot vss 1 250 -note "with RWP about 5 uA at 3.0 V"
 schematic::nmos MNCW vbot vcni xwn vss 18 1 -note "N mirror diode replica with its cascode"
-schematic::nmos MNDW xwn vbot vss vss 5.9 3.05 -note "N mirror diode replica"
+schematic::nmos MNDW xwn vbot vss vss 5.4 2.8 -note "N mirror diode replica"
 schematic::row
 
 # WINDOW FOLLOWER
@@ -90,7 +91,7 @@ schematic::mim CGP isink vss 32 32 -note "2 pF, as CGN"
 schematic::row
 
 # WIRE LOAD
-foreach {net value} {iref 10f vbp 30f vbpc 20f xr 2f vbn 10f vcn 20f vcp 20f vcpi 10f vcni 10f irep 10f idac 10f icmp 10f isink 5f vbs 3f repm 10f vtop 5f vmw 5f vbot 5f otail 2f oa 2f} {
+foreach {net value} {iref 10f vbp 30f vbpc 20f xr 2f xs 2f vbn 10f vcn 20f vcp 20f vcpi 10f vcni 10f irep 10f idac 10f icmp 10f isink 5f vbs 3f repm 10f vtop 5f vmw 5f vbot 5f otail 2f oa 2f} {
     schematic::load CW$net $net $value
 }
 
