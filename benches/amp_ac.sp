@@ -47,7 +47,7 @@ rpix colfar 0 100meg
 .include $ROOT/build/netlist/dark_source.spice
 .include $ROOT/build/netlist/trim_dac.spice
 .include $ROOT/build/netlist/rload.spice
-xbias iref vbp vbpc vgn vgp repm vcp vcn vcpi vcni idac icmp vdd 0 bias
+xbias iref vbp vbpc vgn vgp repm repm vcp vcn vcpi vcni idac icmp vdd 0 bias
 xdark col calh calhb vbp vbpc vdd 0 dark_source
 xdac out d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 idac vdd 0 trim_dac
 xload out vload 0 rload

@@ -3,7 +3,7 @@
 + vdd vddi vlogic vss
 
 * BIAS
-xbias iref vbp vbpc vgn vgp repm vcp vcn vcpi vcni idac icmp vdd vss bias
+xbias iref vbp vbpc vgn vgp repm repm vcp vcn vcpi vcni idac icmp vdd vss bias
 
 * DARK LEVEL
 xdark col calh calhb vbp vbpc vdd vss dark_source

@@ -267,10 +267,10 @@ C {devices/lab_pin.sym} 220 960 0 0 {name=l181 sig_type=std_logic lab=vss}
 T {window midpoint in} 230 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 960 0 0 {name=MOB W=40 L=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l182 sig_type=std_logic lab=repm}
-C {devices/lab_pin.sym} 380 960 0 0 {name=l183 sig_type=std_logic lab=repm}
+C {devices/lab_pin.sym} 380 960 0 0 {name=l183 sig_type=std_logic lab=repm_sense}
 C {devices/lab_pin.sym} 420 990 0 0 {name=l184 sig_type=std_logic lab=otail}
 C {devices/lab_pin.sym} 420 960 0 0 {name=l185 sig_type=std_logic lab=vss}
-T {replica common node fed back} 430 910 0 0 0.2 0.2 {}
+T {replica common node, sensed at the amplifier} 430 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 960 0 0 {name=MOLA W=16 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l186 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 960 0 0 {name=l187 sig_type=std_logic lab=oa}
@@ -360,11 +360,12 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=vbpc}
 C {devices/iopin.sym} -400 -120 0 0 {name=p4 lab=irep}
 C {devices/iopin.sym} -400 -100 0 0 {name=p5 lab=isink}
 C {devices/iopin.sym} -400 -80 0 0 {name=p6 lab=repm}
-C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vcp}
-C {devices/iopin.sym} -400 -40 0 0 {name=p8 lab=vcn}
-C {devices/iopin.sym} -400 -20 0 0 {name=p9 lab=vcpi}
-C {devices/iopin.sym} -400 0 0 0 {name=p10 lab=vcni}
-C {devices/iopin.sym} -400 20 0 0 {name=p11 lab=idac}
-C {devices/iopin.sym} -400 40 0 0 {name=p12 lab=icmp}
-C {devices/iopin.sym} -400 60 0 0 {name=p13 lab=vdd}
-C {devices/iopin.sym} -400 80 0 0 {name=p14 lab=vss}
+C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=repm_sense}
+C {devices/iopin.sym} -400 -40 0 0 {name=p8 lab=vcp}
+C {devices/iopin.sym} -400 -20 0 0 {name=p9 lab=vcn}
+C {devices/iopin.sym} -400 0 0 0 {name=p10 lab=vcpi}
+C {devices/iopin.sym} -400 20 0 0 {name=p11 lab=vcni}
+C {devices/iopin.sym} -400 40 0 0 {name=p12 lab=idac}
+C {devices/iopin.sym} -400 60 0 0 {name=p13 lab=icmp}
+C {devices/iopin.sym} -400 80 0 0 {name=p14 lab=vdd}
+C {devices/iopin.sym} -400 100 0 0 {name=p15 lab=vss}

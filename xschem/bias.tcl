@@ -15,6 +15,7 @@ schematic::port vbpc right
 schematic::port irep right
 schematic::port isink right
 schematic::port repm right
+schematic::port repm_sense right
 schematic::port vcp right
 schematic::port vcn right
 schematic::port vcpi right
@@ -83,7 +84,7 @@ schematic::row
 # WINDOW FOLLOWER
 schematic::nmos MOT otail vbn vss vss 40 4 -note "20 uA tail, fast against the gate-line capacitors"
 schematic::nmos MOA oa vmw otail vss 40 2 -note "window midpoint in"
-schematic::nmos MOB repm repm otail vss 40 2 -note "replica common node fed back"
+schematic::nmos MOB repm repm_sense otail vss 40 2 -note "replica common node, sensed at the amplifier"
 schematic::pmos MOLA oa oa vdd vdd 16 4 -note "mirror load"
 schematic::pmos MOLB repm oa vdd vdd 16 4 -note "mirror load"
 schematic::mim CGN irep vss 32 32 -note "2 pF, keeps replica and sink noise off the input gates"
