@@ -19,27 +19,43 @@ and the mirror is maximally flat at zeta = 0.71, which gives R = (C_A + C_G)^2 /
 
 ## Numbers at tt
 
-Operating point from the dc bench conditions at zero input, device values from ngspice (`gm`, `cgg`). C_A is an estimate from the junction areas and the wire load.
+Operating point from the dc bench conditions at zero input on the first cut's units, device values from ngspice (`gm`, `cgg`). C_A is the input node's junctions, overlap and wire, plus the end capacitance of the resistor at its input end (about 42 fF for RP, 35 fF for RN), which the first estimate left out.
 
 | quantity | P mirror | N mirror |
 |---|---|---|
 | gm3 (diode device) | 37.8 uS | 39.2 uS |
 | Cgs3 (cgg of one unit) | 44.6 fF | 26.6 fF |
 | C_G = 9 Cgs3 + wire | 420 fF | 254 fF |
-| C_A (input node, estimate) | 50 fF | 60 fF |
-| R for zeta = 0.71 | 139 kOhm | 110 kOhm |
+| C_A without the resistor's end | 50 fF | 60 fF |
+| C_A with it | 92 fF | 95 fF |
+| R for zeta = 0.71, without the resistor's end | 139 kOhm | 82.5 kOhm |
+| R for zeta = 0.71, with it | 97 kOhm | 64 kOhm |
 | chosen R (res_high_po, W = 1 um) | L = 400 um, about 133 kOhm | L = 330 um, about 110 kOhm |
-| zeta at the chosen R | 0.73 | 0.62 |
-| wn / 2 pi | 19 MHz | 25 MHz |
-| uncompensated pole | 12.8 MHz | 19.9 MHz |
+| zeta at the chosen R, with the end capacitance | 0.58 | 0.54 |
+
+The first version of this note gave 110 kOhm for the N mirror at zeta 0.71, which was an arithmetic slip: its own numbers give 82.5 kOhm. By hand the chosen resistors therefore sit below zeta 0.71, where a second-order pair alone would peak by 0.5 to 0.8 dB. The measured response shows no such peaking, because the column's input pole (about 9 MHz at ss_hot with 7.4 kOhm of input resistance and 2.45 pF) lies below the mirror pair and rounds its peak off.
+
+## Placement against the paper's
+
+The paper places the output gates at the input node and only the diode's gate behind R, which gives the zero of equation 4. We ran both placements on the same circuit (schematic, ac and settle benches, run once outside CI):
+
+| placement | RP, RN (squares) | bw ss_hot, MHz | peaking ss_hot, dB | settling ss_hot, ns | bw sf_cold, MHz | peaking sf_cold, dB | settling sf_cold, ns | noise tt, nA rms |
+|---|---|---|---|---|---|---|---|---|
+| all gates behind R | 400, 330 | 7.40 | 0 | 229 | 9.73 | 0 | 186 | 14.6 |
+| paper | 300, 300 | 7.67 | 0 | 234 | 10.86 | 0 | 158 | |
+| paper | 375, 330 | 8.64 | 0 | 232 | 12.64 | 0.03 | 174 | 18.8 |
+| paper | 450, 400 | 9.73 | 0.01 | 236 | 13.09 | 0.41 | 194 | |
+| paper | 600, 500 | 10.54 | 1.16 | 280 | 13.92 | 2.26 | 272 | |
+
+The paper's placement buys 15 to 30 % of bandwidth, but the worst settling does not improve, because the large-signal recovery of the weaker half and not the small-signal pole sets it. Its resistor noise reaches the output directly, and the noise estimate rises from 14.6 to 18.8 nA rms against the 15 nA stretch row. We keep all gates behind R.
 
 ## Drift
 
-res_high_po moves from 0.83 (low corner, -40 C) to 1.21 (high corner, 125 C) of nominal. gm3 falls by about 14% at 125 C and rises by about 15% at -40 C, so the product gm3 R, which sets zeta, moves by less than the resistor alone. By this estimate zeta stays between about 0.6 and 0.8 over the four corners, where a second-order pair peaks by at most 0.3 dB.
+res_high_po moves from 0.83 (low corner, -40 C) to 1.21 (high corner, 125 C) of nominal. gm3 falls by about 14% at 125 C and rises by about 15% at -40 C, so the product gm3 R, which sets zeta, moves by less than the resistor alone. With the resistor's end capacitance counted, zeta stays between about 0.5 and 0.65 over the corners by this estimate, and the measured peaking stays at zero because of the input pole.
 
 ## What the ac bench showed
 
-The mirror is not the only source of peaking. Without decoupling, the replica gate lines `vgn` and `vgp` follow the column through the input devices' gate capacitance, and that alone gave 0.24 dB of peaking with the resistors shorted. A 2 pF MIM capacitor on each line (CGN, CGP) removes it and also keeps the replica's noise off the input devices. Runs of `benches/ac.sp` at tt, schematic:
+The mirror is not the only source of peaking. Without decoupling, the replica gate lines `vgn` and `vgp` follow the column through the input devices' gate capacitance, and that alone gave 0.24 dB of peaking with the resistors shorted. A 2 pF MIM capacitor on each line (CGN, CGP) removes it and also keeps the replica's noise off the input devices. The capacitors now sit in the bias cell, on lines held by the replica diodes from the window follower (doc/notes/column-window.md). Runs of `benches/ac.sp` at tt on the first cut, schematic:
 
 | CGN, CGP | R_P, R_N (squares) | bw_mhz | peaking_db |
 |---|---|---|---|
@@ -50,4 +66,4 @@ The mirror is not the only source of peaking. Without decoupling, the replica ga
 | 2 pF | 240, 200 | 8.42 | 0.00 |
 | 2 pF | 400, 330 | 9.53 | 0.00 |
 
-With the capacitors the measured response shows no peaking at tt, ss_hot, ss_cold or ff_cold (at most 0.03 dB), and the bandwidth is 7.8 MHz at ss_hot.
+With the capacitors the first cut showed no peaking at tt, ss_hot, ss_cold or ff_cold (at most 0.03 dB), and 7.8 MHz at ss_hot.
