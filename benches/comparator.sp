@@ -16,8 +16,10 @@ vbias vbias 0 {vdd}
 vmidsrc vmidsrc 0 {vdd/2}
 rmid vmidsrc vmid 200
 
-* input set behind the load resistor, one level per strobe
-vdrive vdrive 0 {vdd/2}
+* input set behind the load resistor, one level per strobe, after two
+* steps of 2 V across out's swing in read mode
+vdrive vdrive 0 pwl(0 {vdd/2 - 1} 0.3u {vdd/2 - 1} 0.301u {vdd/2 + 1} 0.9u {vdd/2 + 1}
++ 0.901u {vdd/2 - 1} 1.3u {vdd/2 - 1} 1.301u {vdd/2})
 vdiff vset vdrive PWL(0 8m 2.075u 8m 2.076u -8m 2.175u -8m 2.176u -6m
 + 2.275u -6m 2.276u -5.75m 2.375u -5.75m 2.376u -5.5m 2.475u -5.5m 2.476u -5.25m
 + 2.575u -5.25m 2.576u -5m 2.675u -5m 2.676u -4.75m 2.775u -4.75m 2.776u -4.5m
@@ -52,8 +54,9 @@ vdiff vset vdrive PWL(0 8m 2.075u 8m 2.076u -8m 2.175u -8m 2.176u -6m
 + 11.275u -4.5m 11.276u -4.75m 11.375u -4.75m 11.376u -5m 11.475u -5m 11.476u -5.25m
 + 11.575u -5.25m 11.576u -5.5m 11.675u -5.5m 11.676u -5.75m 11.775u -5.75m 11.776u -6m)
 rset vset vfar 200
-xload inp vfar 0 rload
-cout inp 0 0.3p
+xload out vfar 0 rload
+cout out 0 0.3p
+vsense_inp out inp 0
 
 * enable, read mode until 1.65 us
 ven ensrc 0 PWL(0 0 1.65u 0 1.651u {vdd})
@@ -82,9 +85,9 @@ ccmp cmp 0 5f
 * CONTROL
 .control
 set num_threads=1
-save v(inp) v(vmid) v(q) v(strobe) i(vddc)
+save v(inp) v(vmid) v(q) v(strobe) i(vddc) i(vsense_inp)
 tran 0.1n 12u 0 0.2n
-linearize v(inp) v(vmid) v(q) v(strobe) i(vddc)
+linearize v(inp) v(vmid) v(q) v(strobe) i(vddc) i(vsense_inp)
 
 let dt = 0.1n
 let vh = vecmax(v(strobe))/2
@@ -92,9 +95,27 @@ let tfirst = 2u
 let tperiod = 100n
 let nstrobe = 99
 
+* current into inp after the 2 V steps of out in read mode
+let input_100ns_na = 0
+let input_300ns_na = 0
+foreach edge 0.301u 0.901u
+  let i100 = floor(($edge + 100n)/dt + 0.5)
+  let i300 = floor(($edge + 300n)/dt + 0.5)
+  let input_100ns_na = max(input_100ns_na, abs(i(vsense_inp)[i100])*1e9)
+  let input_300ns_na = max(input_300ns_na, abs(i(vsense_inp)[i300])*1e9)
+end
+echo "input_100ns_na = $&input_100ns_na"
+echo "input_300ns_na = $&input_300ns_na"
+
+* half-LSB sink on inp while calibrating, just before the first strobe
+let i0 = floor(1.90u/dt + 0.5)
+let i1 = floor(1.99u/dt + 0.5)
+let input_cal_na = mean(i(vsense_inp)[i0,i1])*1e9
+echo "input_cal_na = $&input_cal_na"
+
 * idle current in read mode
-let i0 = floor(1.0u/dt + 0.5)
-let i1 = floor(1.5u/dt + 0.5)
+let i0 = floor(1.45u/dt + 0.5)
+let i1 = floor(1.6u/dt + 0.5)
 let icmp_read_ua = -mean(i(vddc)[i0,i1])*1e6
 echo "icmp_read_ua = $&icmp_read_ua"
 let i0 = floor(1.90u/dt + 0.5)

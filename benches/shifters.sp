@@ -25,9 +25,10 @@ rind indsrc indn 1k
 xup inup outup outbup vupl vup 0 level_up
 xdown indn outdn vdnl 0 level_down
 
-* next stages, DAC switch gates and a logic input
-coutup outup 0 20f
-coutbup outbup 0 20f
+* next stages, the DAC bus switch gates on db5 (the largest load of any
+* shifter output) and a logic input
+coutup outup 0 30f
+coutbup outbup 0 30f
 coutdn outdn 0 5f
 
 * CONTROL

@@ -16,6 +16,8 @@ module trim_sar (
     localparam logic [4:0] TRIAL_FIRST = 5'd4;
     localparam logic [4:0] TRIAL_LAST = 5'd14;
 
+    logic [1:0] reset_sync;    // release of rst_n, two flops
+    logic       reset_n;       // asserted with rst_n, released on clk
     logic       start_seen;    // start at the previous edge
     logic       busy;
     logic [4:0] step;          // edges since launch
@@ -27,10 +29,20 @@ module trim_sar (
     wire decide = busy && step[0] && step > TRIAL_FIRST;
     wire strobe_next = busy && !step[0] && step >= TRIAL_FIRST && step <= TRIAL_LAST;
 
-    // SEARCH
+    // RESET SYNCHRONISER
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            start_seen <= 1'b0;
+        if (!rst_n) reset_sync <= 2'b00;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // SEARCH
+    // start_seen leaves reset high, so a start that is already high when
+    // reset ends must fall and rise again before it launches a calibration.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            start_seen <= 1'b1;
             busy <= 1'b0;
             step <= '0;
             trial <= '0;
@@ -62,11 +74,13 @@ module trim_sar (
     end
 
     // STROBE
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) strobe_enable <= 1'b0;
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) strobe_enable <= 1'b0;
         else strobe_enable <= strobe_next;
     end
 
+    // rst_n gates strobe as well, because in simulation the enable flop is
+    // unknown until the first clock edge of a reset that is low from time 0.
     assign strobe = clk & strobe_enable & rst_n;
 
 endmodule

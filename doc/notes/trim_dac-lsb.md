@@ -1,5 +1,5 @@
-# trim_dac LSB reads 127 nA in the dac bench
+# trim_dac LSB follows iref
 
-At tt the dac bench gives lsb_na = 127.4 against the 125 nA target, and the range is -4.08 to +3.95 uA. The bench feeds iref from a 1 uA sink with 100 MOhm in parallel. The iref node sits near 1.92 V, so the resistor draws another 19 nA and the reference is 1.019 uA. The 1.9% error tracks the reference exactly.
+Each half of the DAC copies iref with unit ratios, eight units in the reference for 1 uA, so the LSB is iref / 8. The dac bench feeds iref from a copy of the bias cell's mirror (2.1/4 from a 5/4 diode at 2.5 uA), which gives 0.987 uA at tt, and the LSB reads 123.1 nA. The PMOS half delivers 31.5 LSB within 0.6 % of iref times 31.5 / 8 at tt (operating point at code 63, design-time deck outside benches/).
 
-We left the DAC as it is. The offset search trims whatever the LSB is, and the range still covers -4.0 to +3.875 uA. The bias block's own output resistance at iref sets the real error, so its value should be checked when that block exists.
+Over the corners the LSB moves with the mirror from 117 nA (ss_cold) to 128 nA (ff_cold), and with 30 mismatch samples at tt it spans 114 nA to 133 nA. The range follows as 31.5 LSB each way, 3.69 uA at ss_cold and 4.03 uA at ff_cold. The search trims whatever the LSB is, but an offset before trim beyond the range at that corner cannot be trimmed.
