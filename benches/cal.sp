@@ -1,59 +1,11 @@
 channel power-up and calibration by trim_sar in d_cosim
 
-* OPTIONS
-.option method=gear
-
-* PARAMETERS
-.param tclk=100n
-.param tramp=1u
-.param tstart=10.07u
-.param trow_off=10.0u
-.param trow_on=12.2u
-.param idark=5u
-
-* FORCE
-vsupply vdd 0 pwl(0 0 {tramp} {vdd})
-vlogic_supply vlogic 0 pwl(0 0 {tramp} {vlogic})
-vmid_source vmid_source 0 pwl(0 0 {tramp} {vdd/2})
-rvmid vmid_source vmid 200
-vsense vmid_channel vmid 0
-iref iref 0 pwl(0 0 {tramp} 5u)
-rref iref 0 100meg
-
-* column line, 750 Ohm and 2 pF in ten sections
-.include $ROOT/benches/column_line.spice
-xline col colfar line
-
-* A row at exactly the dark level is selected before and after the
-* calibration, and every row is deselected during it.
-irow colfar 0 pwl(0 0 {tramp} {idark} {trow_off} {idark} {trow_off + 1n} 0
-+ {trow_on} 0 {trow_on + 1n} {idark})
-rrow colfar 0 100meg
-
-* LOGIC
-.include $ROOT/benches/trim_sar_cosim.spice
-
-* DUT
-.include $ROOT/spice/channel.spice
-xdut col out vmid_channel iref code5 code4 code3 code2 code1 code0 cal strobe cmp
-+ vdd vddi vlogic 0 channel
-* the amplifier's input branch has its own supply pin, sensed here
-vsense_in vdd vddi 0
+* CIRCUIT
+.include $ROOT/benches/cal_circuit.spice
 
 * SAVE
 .save v(vlogic) v(clk) v(start) v(cal) v(done) v(strobe) v(code5) v(code4) v(code3)
 + v(code2) v(code1) v(code0) i(vsense) v(out) v(vmid_channel)
-.save @m.xdut.xamp.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xdark.xmpcol.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xamp.xmnd.msky130_fd_pr__nfet_g5v0d10v5[id]
-.save @m.xdut.xamp.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xamp.xmpc3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmpc4.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xamp.xmpc5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmpc6.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xamp.xmpc7.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmpc8.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xamp.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[id]
-.save @m.xdut.xamp.xmnc3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmnc4.msky130_fd_pr__nfet_g5v0d10v5[id]
-.save @m.xdut.xamp.xmnc5.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmnc6.msky130_fd_pr__nfet_g5v0d10v5[id]
-.save @m.xdut.xamp.xmnc7.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmnc8.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * CONTROL
 .control
@@ -88,24 +40,6 @@ let iload = i(vsense)
 let offset_before_ua = mean(iload[read_before_from,read_before_to]) * 1e6
 let code_before = code[read_before_to]
 
-* mirror ratios at the same time
-let ip_in = abs(@m.xdut.xamp.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id])
-let in_in = abs(@m.xdut.xamp.xmnd.msky130_fd_pr__nfet_g5v0d10v5[id])
-let ip_out = abs(@m.xdut.xamp.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[id])
-let ip_out = ip_out + abs(@m.xdut.xamp.xmpc3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmpc4.msky130_fd_pr__pfet_g5v0d10v5[id])
-let ip_out = ip_out + abs(@m.xdut.xamp.xmpc5.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmpc6.msky130_fd_pr__pfet_g5v0d10v5[id])
-let ip_out = ip_out + abs(@m.xdut.xamp.xmpc7.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmpc8.msky130_fd_pr__pfet_g5v0d10v5[id])
-let in_out = abs(@m.xdut.xamp.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[id])
-let in_out = in_out + abs(@m.xdut.xamp.xmnc3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmnc4.msky130_fd_pr__nfet_g5v0d10v5[id])
-let in_out = in_out + abs(@m.xdut.xamp.xmnc5.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmnc6.msky130_fd_pr__nfet_g5v0d10v5[id])
-let in_out = in_out + abs(@m.xdut.xamp.xmnc7.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xamp.xmnc8.msky130_fd_pr__nfet_g5v0d10v5[id])
-let ratio_p = mean(ip_out[read_before_from,read_before_to]) / mean(ip_in[read_before_from,read_before_to])
-let ratio_n = mean(in_out[read_before_from,read_before_to]) / mean(in_in[read_before_from,read_before_to])
-
-* dark level delivered to the column
-let dark = abs(@m.xdut.xdark.xmpcol.msky130_fd_pr__pfet_g5v0d10v5[id])
-let dark_ua = mean(dark[read_before_from,read_before_to]) * 1e6
-
 * calibration: clock edges from the one that sees start to the one that raises done
 let span = cal_to - cal_from + 1
 let start_index = cal_from + span * mean(1 - start_high[cal_from,cal_to])
@@ -125,9 +59,6 @@ echo "code_before = $&code_before"
 echo "code_final = $&code_final"
 echo "cal_cycles = $&cal_cycles"
 echo "strobes = $&strobes"
-echo "ratio_p = $&ratio_p"
-echo "ratio_n = $&ratio_n"
-echo "dark_ua = $&dark_ua"
 
 * out minus vmid in the middle of each strobe
 let vdiff = v(out) - v(vmid_channel)

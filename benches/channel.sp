@@ -10,7 +10,7 @@ whole channel: power-up, calibration, then dark, mid and bright rows
 .param vreset=1.33
 .param cpd=10f
 .param tread=12u
-.param trow=1u
+.param trow=3u
 
 * FORCE
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
@@ -43,7 +43,8 @@ xbright_pixel pixels row_bright reset vrst diode_bright 0 pixel
 cpd_bright diode_bright 0 {cpd}
 iph_bright diode_bright 0 pwl(0 0 4u 0 4.001u 10n 6u 10n 6.001u 0)
 
-* rows in the order dark, mid, bright, dark, bright, mid, dark, a microsecond each
+* Rows in the order dark, mid, bright, dark, bright, mid, dark. Each is held
+* for 3 us, so that its final value is settled.
 vrow_dark row_dark_drive 0 pwl(0 0 {tread} 0 {tread + 1n} {vdd} {tread + trow} {vdd} {tread + trow + 1n} 0
 + {tread + 3*trow} 0 {tread + 3*trow + 1n} {vdd} {tread + 4*trow} {vdd} {tread + 4*trow + 1n} 0
 + {tread + 6*trow} 0 {tread + 6*trow + 1n} {vdd})
@@ -76,10 +77,11 @@ vsense_in vdd vddi 0
 .control
 set num_threads=1
 set wr_singlescale
-tran 1n 19.2u 0 1n
+* the run ends with the last row, 12 us plus seven rows
+tran 1n 33u 0 1n
 linearize
 let last = length(time) - 1
-if last < 19200
+if last < 33000
   echo "error: transient stopped early"
   quit 1
 end
@@ -90,9 +92,11 @@ let code_final = code[last]
 let done_final = v(done)[last] gt half
 let ipixel = i(vpixel)
 let iload = i(vsense)
-let dark_ua = mean(ipixel[12800,12990]) * 1e6
-let mid_ua = mean(ipixel[13800,13990]) * 1e6
-let bright_ua = mean(ipixel[14800,14990]) * 1e6
+
+* pixel current over the last 400 ns of the first dark, mid and bright rows
+let dark_ua = mean(ipixel[14600,14990]) * 1e6
+let mid_ua = mean(ipixel[17600,17990]) * 1e6
+let bright_ua = mean(ipixel[20600,20990]) * 1e6
 echo "code_final = $&code_final"
 echo "done_final = $&done_final"
 echo "pixel_dark_ua = $&dark_ua"

@@ -8,7 +8,7 @@
 
 * FORCE
 vdd vdd 0 {vdd}
-vmidsrc vmidsrc 0 {vdd/2}
+vmidsrc vmidsrc 0 dc {vdd/2} ac 1
 rmid vmidsrc vmid 200
 iref iref 0 {iq}
 rref iref 0 100meg
@@ -34,82 +34,82 @@ vsense vmid_channel vmid 0
 ccmp cmp 0 5f
 
 * CONTROL
+* Numbers that must outlive an analysis are kept in shell variables, since
+* every op starts a new plot.
 .control
 set num_threads=1
 set wr_singlescale
+save i(vsense) v(out) v(col) v(xdut.vgn) v(xdut.vgp) v(xdut.repm) v(vmidsrc) v(vlogic)
 
-let margin_min = 1
-let points = vector(3)
-let points[0] = 0
-let points[1] = -5e-6
-let points[2] = 5e-6
-let k = 0
-while k < 3
-  let value = points[k]
-  alter iin dc = $&value
+* OPERATING POINT AT ZERO AND FULL-SCALE INPUT
+op
+let level = v(vlogic)
+set logic_level = "$&level"
+let vcol = v(col)
+let vgn = v(xdut.vgn)
+let vgp = v(xdut.vgp)
+let repm = v(xdut.repm)
+echo "vcol = $&vcol"
+echo "vg_n_in = $&vgn"
+echo "vg_p_in = $&vgp"
+echo "repm_v = $&repm"
+
+* OUTPUT RESISTANCE AT THE SWING ENDS
+* Amplifier and DAC together, from the small-signal change of load current
+* when vmid moves out. Two operating points 20 mV apart resolve this worse
+* than ngspice's default current tolerance, so a 10 Hz AC point is used.
+set rout_min = 1e9
+foreach end -5e-6 5e-6
+  alter iin dc = $end
   op
-  if k = 0
-    set suffix = ""
-  end
-  if k = 1
-    set suffix = "_neg"
-  end
-  if k = 2
-    set suffix = "_pos"
-  end
-  let vgn = v(xdut.vgn)
-  let vgp = v(xdut.vgp)
   let vcol = v(col)
-  echo "vg_n_in$suffix = $&vgn"
-  echo "vg_p_in$suffix = $&vgp"
-  echo "vcol$suffix = $&vcol"
-  let vdp = abs(@m.xdut.xamp.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vds])
-  let vup = abs(@m.xdut.xamp.xmpu1.msky130_fd_pr__pfet_g5v0d10v5[vds])
-  let vdn = @m.xdut.xamp.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vds]
-  let vun = @m.xdut.xamp.xmnu1.msky130_fd_pr__nfet_g5v0d10v5[vds]
-  echo "vds_diode_p$suffix = $&vdp"
-  echo "vds_unit_p$suffix = $&vup"
-  echo "vds_diode_n$suffix = $&vdn"
-  echo "vds_unit_n$suffix = $&vun"
-  let iup = @m.xdut.xamp.xmni.msky130_fd_pr__nfet_g5v0d10v5[id]
-  let ilow = abs(@m.xdut.xamp.xmpi.msky130_fd_pr__pfet_g5v0d10v5[id])
-  let iup_ua = iup*1e6
-  let ilow_ua = ilow*1e6
-  echo "i_upper_ua$suffix = $&iup_ua"
-  echo "i_lower_ua$suffix = $&ilow_ua"
-
-  let worst = 1
-  foreach dev xmni xmnr xmnci xmnd xmnu1 xmnu2 xmnu3 xmnu4 xmnu5 xmnu6 xmnu7 xmnu8 xmnc1 xmnc2 xmnc3 xmnc4 xmnc5 xmnc6 xmnc7 xmnc8
-    let m = @m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-    if m < worst
-      let worst = m
-      set worstdev = $dev
-    end
+  let swing = v(out) - v(vmidsrc)
+  if $end < 0
+    echo "vcol_neg = $&vcol"
+    echo "swing_neg_v = $&swing"
+  else
+    echo "vcol_pos = $&vcol"
+    echo "swing_pos_v = $&swing"
   end
-  foreach dev xmpi xmpr xmpci xmpd xmpu1 xmpu2 xmpu3 xmpu4 xmpu5 xmpu6 xmpu7 xmpu8 xmpc1 xmpc2 xmpc3 xmpc4 xmpc5 xmpc6 xmpc7 xmpc8
-    let m = abs(@m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    if m < worst
-      let worst = m
-      set worstdev = $dev
-    end
+  ac lin 1 10 10
+  let rout = real(-v(out) / i(vsense)) / 1e6
+  if $end < 0
+    echo "rout_neg_mohm = $&rout"
+  else
+    echo "rout_pos_mohm = $&rout"
   end
-  let worst_mv = worst*1000
-  echo "vds_margin_mv$suffix = $&worst_mv"
-  echo "worst device$suffix: $worstdev"
-  if worst < margin_min
-    let margin_min = worst
+  let smaller = rout
+  if $rout_min < rout
+    let smaller = $rout_min
   end
-  destroy all
-  let k = k + 1
+  set rout_min = "$&smaller"
 end
-let margin_mv = margin_min*1000
-echo "vds_margin_min_mv = $&margin_mv"
+echo "rout_mohm = $rout_min"
 
-save i(vsense)
+* TRANSFER AT CODE 32 AND AT TWO TRIMMED CODES
+* The load current at zero input shows that each code reached the DAC.
 alter iin dc = 0
 dc iin -5u 5u 0.25u
 let iload = i(vsense)
+let load_zero = iload[20] * 1e6
+echo "load_zero_ua = $&load_zero"
 wrdata dc.txt iload
 
+alter vcode5 dc = 0
+alter vcode4 dc = $logic_level
+alter vcode3 dc = $logic_level
+dc iin -5u 5u 0.25u
+let iload = i(vsense)
+let load_zero = iload[20] * 1e6
+echo "load_zero_code24_ua = $&load_zero"
+wrdata dc_code24.txt iload
+
+alter vcode5 dc = $logic_level
+alter vcode4 dc = 0
+dc iin -5u 5u 0.25u
+let iload = i(vsense)
+let load_zero = iload[20] * 1e6
+echo "load_zero_code40_ua = $&load_zero"
+wrdata dc_code40.txt iload
 .endc
 .end

@@ -40,39 +40,5 @@ noise v(sense) iin dec 20 10 20meg 1
 setplot noise2
 let in_rms = inoise_total*1e9
 echo "in_rms_na = $&in_rms"
-
-* GROUPS
-let part = inoise_total.m.xdut.xamp.xmni.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xamp.xmpi.msky130_fd_pr__pfet_g5v0d10v5^2
-let group = sqrt(part)*1e9
-echo "noise_in_dev_na = $&group"
-
-let part = inoise_total.m.xdut.xamp.xmnr.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xamp.xmpr.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmprep.msky130_fd_pr__pfet_g5v0d10v5^2
-let group = sqrt(part)*1e9
-echo "noise_replica_na = $&group"
-
-let part = inoise_total.m.xdut.xamp.xmpd.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xamp.xmpci.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total_r.xdut.xamp.xrp.rbody^2
-foreach dev xmpu1 xmpu2 xmpu3 xmpu4 xmpu5 xmpu6 xmpu7 xmpu8 xmpc1 xmpc2 xmpc3 xmpc4 xmpc5 xmpc6 xmpc7 xmpc8
-  let part = part + inoise_total.m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_g5v0d10v5^2
-end
-let group = sqrt(part)*1e9
-echo "noise_mirror_p_na = $&group"
-
-let part = inoise_total.m.xdut.xamp.xmnd.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xamp.xmnci.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total_r.xdut.xamp.xrn.rbody^2
-foreach dev xmnu1 xmnu2 xmnu3 xmnu4 xmnu5 xmnu6 xmnu7 xmnu8 xmnc1 xmnc2 xmnc3 xmnc4 xmnc5 xmnc6 xmnc7 xmnc8
-  let part = part + inoise_total.m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_g5v0d10v5^2
-end
-let group = sqrt(part)*1e9
-echo "noise_mirror_n_na = $&group"
-
-let part = inoise_total.m.xdut.xdark.xmps.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xdark.xmpsc.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xdark.xmpcol.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmpref.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmprefc.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total_r.xdut.xbias.xrf.rbody^2
-let group = sqrt(part)*1e9
-echo "noise_dark_na = $&group"
-
-let part = inoise_total.m.xdut.xbias.xmpcp.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmncp.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmpcn.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmncn.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmpbn.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmnbn.msky130_fd_pr__nfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmpbc.msky130_fd_pr__pfet_g5v0d10v5^2 + inoise_total.m.xdut.xbias.xmnbc.msky130_fd_pr__nfet_g5v0d10v5^2
-let group = sqrt(part)*1e9
-echo "noise_cascode_bias_na = $&group"
-
-let group = inoise_total_r.xdut.xload.xr1.rbody*1e9
-echo "noise_load_na = $&group"
 .endc
 .end

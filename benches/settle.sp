@@ -5,6 +5,7 @@
 
 * PARAMETERS
 .param iq=5u
+.param plateau=4u
 
 * FORCE
 vdd vdd 0 {vdd}
@@ -19,9 +20,16 @@ rref iref 0 100meg
 .include $ROOT/benches/column_line.spice
 xline col colfar line
 
-* pixel: the dark level plus iin, both drawn from the far end
+* Pixel: the dark level plus iin, both drawn from the far end. The six
+* steps among -5, 0 and +5 uA follow a settled microsecond at zero, and
+* each plateau is long enough to end settled.
 ipix colfar 0 {iq}
-iin colfar isrc pwl(0 0 1u 0 1.001u 5u 2u 5u 2.001u -5u 3u -5u 3.001u 0 4u 0 4.001u -5u 5u -5u 5.001u 5u 6u 5u 6.001u 0)
+iin colfar isrc dc 0 pwl(0 0 1u 0 {1u + 1n} 5u
++ {1u + plateau} 5u {1u + plateau + 1n} -5u
++ {1u + 2*plateau} -5u {1u + 2*plateau + 1n} 0
++ {1u + 3*plateau} 0 {1u + 3*plateau + 1n} -5u
++ {1u + 4*plateau} -5u {1u + 4*plateau + 1n} 5u
++ {1u + 5*plateau} 5u {1u + 5*plateau + 1n} 0)
 vin isrc 0 0
 rpix colfar 0 100meg
 
@@ -39,10 +47,16 @@ ccmp cmp 0 5f
 set num_threads=1
 set wr_singlescale
 save i(vsense) i(vin)
-tran 1n 7u 0 1n
+
+* settled load current at each input level
+dc iin -5u 5u 5u
+let iload = i(vsense)
+wrdata settle_final.txt iload
+
+* the run ends with the last plateau, 1 us plus six plateaus
+tran 1n 25u 0 1n
 let iin = i(vin)
 let iload = i(vsense)
 wrdata settle.txt iin iload
-
 .endc
 .end

@@ -19,10 +19,11 @@ rref iref 0 100meg
 .include $ROOT/benches/column_line.spice
 xline col colfar line
 
-* pixel: the dark level plus iin, both drawn from the far end
-ipix colfar 0 {iq}
-iin colfar 0 0
-rpix colfar 0 100meg
+* pixel: the dark level plus iin, both drawn from the far end and sensed
+vpixel colfar pixel 0
+ipix pixel 0 {iq}
+iin pixel 0 0
+rpix pixel 0 100meg
 
 * DUT
 .include $ROOT/spice/channel.spice
@@ -36,13 +37,14 @@ ccmp cmp 0 5f
 * CONTROL
 .control
 set num_threads=1
-save i(vdd) @m.xdut.xdark.xmpcol.msky130_fd_pr__pfet_g5v0d10v5[id]
+save i(vdd) i(vpixel)
 tran 1n 3u 0 2n
 meas tran ivdd avg i(vdd) from=2u to=3u
-meas tran idark avg @m.xdut.xdark.xmpcol.msky130_fd_pr__pfet_g5v0d10v5[id] from=2u to=3u
-let idd = (abs(ivdd) - abs(idark))*1e6
-let dark = abs(idark)*1e6
-echo "dark_ua = $&dark"
+meas tran ipixel avg i(vpixel) from=2u to=3u
+* the current that the pixel draws is excluded
+let idd = (abs(ivdd) - ipixel)*1e6
+let pixel = ipixel*1e6
+echo "pixel_ua = $&pixel"
 echo "idd_ua = $&idd"
 .endc
 .end

@@ -128,13 +128,26 @@ proc measure::plateaus {times inputs tolerance} {
 
 # Settling time of the output after each input step, to band (a fraction
 # of the output step) about the output's final value on that plateau. The
-# final value is the mean over the plateau's last tail fraction, and the
-# output must stay in band for at least hold seconds before the plateau
+# final value comes from finals, {input_level output} pairs from operating
+# points, when they are given, and is otherwise the mean over the plateau's
+# last tail fraction. With track set, the target also follows gain times
+# the input's change since that tail, so that a drifting source does not
+# count as unsettled.
+#
+# The residual of a step is how far its output still is from settled at
+# the end of the plateau, as a share of the band. Against finals it is the
+# largest deviation over the tail. Otherwise, with a lookback, it is the
+# change of the deviation between the tail and an equal window lookback
+# seconds earlier, which bounds a tail whose time constant is up to 1.44
+# times the lookback.
+#
+# The output must stay in band for at least hold seconds before the plateau
 # ends, or the step is undecided and the measure fails. A step whose output
 # is under half of gain times its input step, or of the wrong sign, fails
 # too, so a dead or inverted channel cannot pass.
 proc measure::settle {times inputs outputs args} {
-    set options [dict merge {band 1e-3 gain 8.0 hold 50e-9 tail 0.1 tolerance_fraction 0.02 from {}} $args]
+    set options [dict merge {band 1e-3 gain 8.0 hold 50e-9 tail 0.1 tolerance_fraction 0.02
+        from {} finals {} track 0 lookback {}} $args]
     dict with options {}
     if {$from ne ""} {
         set first [lsearch -sorted -real -bisect $times $from]
@@ -160,9 +173,25 @@ proc measure::settle {times inputs outputs args} {
     if {$span <= 0} {
         error "the input has no step"
     }
-    set pieces [plateaus $times $inputs [expr {$tolerance_fraction * $span}]]
+    set tolerance [expr {$tolerance_fraction * $span}]
+    set pieces [plateaus $times $inputs $tolerance]
     if {[llength $pieces] < 2} {
         error "the input has no step"
+    }
+    if {$track && [llength $finals] > 0} {
+        error "a tracked target and given final values exclude each other"
+    }
+    foreach pair $finals {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]] ||
+                ![string is double -strict [lindex $pair 1]]} {
+            error "a final value must be an input level and an output: $pair"
+        }
+    }
+
+    # deviation from the target, sample by sample
+    set deviations {}
+    foreach input $inputs output $outputs {
+        lappend deviations [expr {$track ? $output - $gain * $input : $output}]
     }
 
     set previous_final {}
@@ -172,15 +201,13 @@ proc measure::settle {times inputs outputs args} {
         lassign $piece first last level
         set first_time [lindex $times $first]
         set last_time [lindex $times $last]
-        set tail_start [expr {$last_time - $tail * ($last_time - $first_time)}]
-        set sum 0.0
-        set samples 0
-        for {set index $last} {$index >= $first} {incr index -1} {
-            if {[lindex $times $index] < $tail_start && $samples >= 3} break
-            set sum [expr {$sum + [lindex $outputs $index]}]
-            incr samples
+        set tail_length [expr {$tail * ($last_time - $first_time)}]
+        lassign [window_mean $times $outputs $first $last $last_time $tail_length] final tail_from
+        set reference [lindex [window_mean $times $deviations $first $last $last_time $tail_length] 0]
+        if {[llength $finals] > 0} {
+            set final [final_for $finals $level $tolerance]
+            set reference $final
         }
-        set final [expr {$sum / $samples}]
         if {$previous_final ne ""} {
             set input_step [expr {$level - $previous_level}]
             set output_step [expr {$final - $previous_final}]
@@ -197,7 +224,7 @@ proc measure::settle {times inputs outputs args} {
             set limit [expr {$band * abs($output_step)}]
             set settled_time {}
             for {set index $last} {$index >= $edge_from} {incr index -1} {
-                if {abs([lindex $outputs $index] - $final) > $limit} {
+                if {abs([lindex $deviations $index] - $reference) > $limit} {
                     set settled_time [lindex $times [expr {min($index + 1, $last)}]]
                     break
                 }
@@ -209,19 +236,72 @@ proc measure::settle {times inputs outputs args} {
                 error [format "step at %.4g s is undecided: in band for only %.3g s before the data ends" \
                     $edge_time [expr {$last_time - $settled_time}]]
             }
-            lappend steps [list $edge_time [expr {$settled_time - $edge_time}] $input_step $output_step]
+
+            set residual {}
+            if {[llength $finals] > 0} {
+                set residual 0.0
+                for {set index $last} {$index >= $tail_from} {incr index -1} {
+                    set residual [expr {max($residual, abs([lindex $outputs $index] - $final))}]
+                }
+            } elseif {$lookback ne ""} {
+                set earlier_end [expr {$last_time - $lookback}]
+                if {$earlier_end - $tail_length < $first_time} {
+                    error [format "plateau at %.4g s is too short to look back %.3g s" $first_time $lookback]
+                }
+                set earlier_last [lsearch -sorted -real -bisect $times $earlier_end]
+                set earlier [lindex [window_mean $times $deviations $first $earlier_last $earlier_end $tail_length] 0]
+                set residual [expr {abs($reference - $earlier)}]
+            }
+            if {$residual ne ""} {
+                set residual [expr {$residual / $limit}]
+            }
+            lappend steps [list $edge_time [expr {$settled_time - $edge_time}] $input_step $output_step $residual]
         }
         set previous_final $final
         set previous_level $level
         set edge_from [expr {$last + 1}]
     }
     set worst 0.0
+    set worst_residual {}
     foreach step $steps {
-        if {[lindex $step 1] > $worst} {
-            set worst [lindex $step 1]
+        set worst [expr {max($worst, [lindex $step 1])}]
+        set residual [lindex $step 4]
+        if {$residual ne "" && ($worst_residual eq "" || $residual > $worst_residual)} {
+            set worst_residual $residual
         }
     }
-    return [dict create worst $worst steps $steps]
+    return [dict create worst $worst steps $steps residual $worst_residual]
+}
+
+# Mean of values over the window of the given length that ends at end_time,
+# within samples first to last; at least three samples are taken. Returns
+# the mean and the index of the window's first sample.
+proc measure::window_mean {times values first last end_time length} {
+    set sum 0.0
+    set samples 0
+    set index $last
+    for {} {$index >= $first} {incr index -1} {
+        if {[lindex $times $index] < $end_time - $length && $samples >= 3} break
+        set sum [expr {$sum + [lindex $values $index]}]
+        incr samples
+    }
+    return [list [expr {$sum / $samples}] [expr {$index + 1}]]
+}
+
+# The final output for an input level, from {level output} pairs. Exactly
+# one pair must lie within tolerance of the level.
+proc measure::final_for {finals level tolerance} {
+    set found {}
+    foreach pair $finals {
+        lassign $pair final_level output
+        if {abs($final_level - $level) <= $tolerance} {
+            lappend found $output
+        }
+    }
+    if {[llength $found] != 1} {
+        error [format "%d final values for input level %.4g, expected one" [llength $found] $level]
+    }
+    return [lindex $found 0]
 }
 
 # FIGURES

@@ -14,6 +14,15 @@ proc settle_case {name} {
     return [measure::settle [measure::column $rows 0] [measure::column $rows 1] [measure::column $rows 3]]
 }
 
+proc final_case {name} {
+    return [measure::read_columns [case $name]]
+}
+
+proc settle_with {name args} {
+    set rows [measure::read_columns [case $name]]
+    return [measure::settle [measure::column $rows 0] [measure::column $rows 1] [measure::column $rows 3] {*}$args]
+}
+
 proc fit_case {name} {
     set rows [measure::read_columns [case $name]]
     return [measure::linefit [measure::column $rows 0] [measure::column $rows 1] 40e-6]
@@ -88,6 +97,197 @@ test settle-from "samples before the given time are left out" -body {
 test settle-flat "an input with no step fails" -body {
     measure::settle {0 1 2 3 4 5 6 7 8 9 10} {1 1 1 1 1 1 1 1 1 1 1} {0 0 0 0 0 0 0 0 0 0 0}
 } -returnCodes error -match glob -result {*no step*}
+
+test settle-each-step "each step keeps its own edge, sign and time" -body {
+    set steps [dict get [settle_case order_slow_last.txt] steps]
+    set result {}
+    foreach step $steps {
+        lassign $step edge duration input_step output_step
+        lappend result [expr {round($edge * 1e9)}] [expr {round($duration * 1e9)}] \
+            [expr {$input_step > 0 ? "+" : "-"}] [near $output_step [expr {8.0 * $input_step}] 1e-9]
+    }
+    set result
+} -result {1000 139 + 1 2000 277 - 1}
+
+# SETTLED FINAL VALUES
+test settle-finals "a slow tail is judged against the settled final value" -body {
+    set result [settle_with tail_short.txt finals [final_case tail_finals.txt]]
+    list [near [dict get $result worst] 691e-9 0.3e-9] [near [dict get $result residual] 0.498 0.005]
+} -result {1 1}
+
+test settle-finals-long "a long plateau ends settled" -body {
+    set result [settle_with tail_long.txt finals [final_case tail_finals.txt]]
+    list [near [dict get $result worst] 691e-9 0.3e-9] [expr {[dict get $result residual] < 1e-3}]
+} -result {1 1}
+
+test settle-tail-mean "without final values a short plateau reads the slow tail short" -body {
+    expr {[dict get [settle_case tail_short.txt] worst] < 600e-9}
+} -result 1
+
+test settle-residual-first "the larger residual is found when it comes first" -body {
+    near [dict get [settle_with residual_large_first.txt finals [final_case tail_finals.txt]] residual] 0.110 0.003
+} -result 1
+
+test settle-residual-last "the larger residual is found when it comes last" -body {
+    near [dict get [settle_with residual_large_last.txt finals [final_case tail_finals.txt]] residual] 0.110 0.003
+} -result 1
+
+test settle-finals-inverted "final values of the wrong sign fail" -body {
+    settle_with tail_long.txt finals [final_case tail_finals_inverted.txt]
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test settle-finals-missing "a plateau without a final value fails" -body {
+    settle_with tail_long.txt finals [final_case tail_finals_missing.txt]
+} -returnCodes error -match glob -result {*0 final values for input level 5e-06*}
+
+test settle-finals-garbled "a garbled final value fails" -body {
+    final_case tail_finals_garbled.txt
+} -returnCodes error -match glob -result {*not a number: zero*}
+
+test settle-finals-short "a final value that is not a pair fails" -body {
+    settle_with tail_long.txt finals {{0 0} {5e-6} {-5e-6 -40e-6}}
+} -returnCodes error -match glob -result {*input level and an output*}
+
+test settle-finals-unsettled "a final value that the output never reaches leaves the step undecided" -body {
+    settle_with tail_long.txt finals {{-5e-6 -40.1e-6} {0 0} {5e-6 40e-6}}
+} -returnCodes error -match glob -result {*undecided*}
+
+# DRIFTING SOURCE
+test settle-track "a tracked target does not count the source's drift" -body {
+    set result [settle_with drift.txt track 1 lookback 1e-6]
+    list [near [dict get $result worst] 139e-9 0.3e-9] [expr {[dict get $result residual] < 1e-6}]
+} -result {1 1}
+
+test settle-untracked "the same drift leaves the band without tracking" -body {
+    settle_with drift.txt
+} -returnCodes error -match glob -result {*undecided*}
+
+test settle-track-unsettled "a slow tail that the source does not show is still judged" -body {
+    set result [settle_with drift_unsettled.txt track 1 lookback 1e-6]
+    list [near [dict get $result worst] 1.845e-6 0.02e-6] [near [dict get $result residual] 0.998 0.02]
+} -result {1 1}
+
+test settle-track-dead "a dead channel fails with a tracked target" -body {
+    settle_with dead.txt track 1
+} -returnCodes error -match glob -result {*under half*}
+
+test settle-track-inverted "an inverted channel fails with a tracked target" -body {
+    settle_with inverted.txt track 1
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test settle-lookback-short "a plateau shorter than the lookback fails" -body {
+    settle_with step.txt track 1 lookback 1e-6
+} -returnCodes error -match glob -result {*too short to look back*}
+
+test settle-track-finals "a tracked target and final values together fail" -body {
+    settle_with tail_long.txt track 1 finals [final_case tail_finals.txt]
+} -returnCodes error -match glob -result {*exclude each other*}
+
+# SETTLING SCRIPT
+proc settle_script {args} {
+    set script [file join $::root scripts settle.tcl]
+    if {[catch {exec tclsh $script {*}$args 2>@1} output]} {
+        return "failed: $output"
+    }
+    return $output
+}
+
+test script-finals "the script prints the time and the residual" -body {
+    set output [settle_script -file [case tail_short.txt] -output 3 -finals [case tail_finals.txt]]
+    set figures [measure::figures $output {time_ns residual_band}]
+    list [near [dict get $figures time_ns] 691 0.3] [near [dict get $figures residual_band] 0.498 0.005]
+} -result {1 1}
+
+test script-finals-absent "a missing file of final values fails" -body {
+    settle_script -file [case tail_short.txt] -output 3 -finals [case no_such_file.txt]
+} -match glob -result {failed: settle: no readable*}
+
+test script-finals-wide "final values of more than two columns fail" -body {
+    settle_script -file [case tail_short.txt] -output 3 -finals [case tail_finals_wide.txt]
+} -match glob -result {failed: settle: final values need two columns*}
+
+test script-truncated "a truncated waveform fails in the script" -body {
+    settle_script -file [case truncated.txt] -output 3
+} -match glob -result {failed: settle: *undecided*}
+
+# LINE FIT SCRIPT
+proc linefit_script {args} {
+    set script [file join $::root scripts linefit.tcl]
+    if {[catch {exec tclsh $script {*}$args 2>@1} output]} {
+        return "failed: $output"
+    }
+    return $output
+}
+
+test script-linefit-also "a second file is fitted under the same names and under its own" -body {
+    set output [linefit_script -file [case bent_line.txt] -also [case bent_line_doubled.txt]]
+    set values {}
+    foreach line [split $output \n] {
+        regexp {^(\S+) = (\S+)$} $line -> name value
+        lappend values $name [format %.4g $value]
+    }
+    set values
+} -result {gain 8 linearity_pct 0.3 gain 16 linearity_pct 0.6 gain_doubled 16 linearity_pct_doubled 0.6}
+
+test script-linefit-also-missing "a missing second file fails" -body {
+    linefit_script -file [case bent_line.txt] -also [case bent_line_absent.txt]
+} -match glob -result {failed: linefit: no readable*}
+
+test script-linefit-also-name "a second file that is not named after the first fails" -body {
+    linefit_script -file [case bent_line.txt] -also [case step.txt]
+} -match glob -result {failed: linefit: * does not begin with bent_line_*}
+
+# NOISE CONTRIBUTIONS
+proc noise_script {name} {
+    set script [file join $::root scripts noise_devices.tcl]
+    if {[catch {exec tclsh $script -file [case $name] 2>@1} output]} {
+        return "failed: $output"
+    }
+    return $output
+}
+
+foreach {order name} {given noise_known.txt reversed noise_known_reversed.txt} {
+    test noise-known-$order "devices and cells add up by power, the larger first, in the $order order" -body {
+        set output [noise_script $name]
+        set figures [measure::figures $output {in_rms_na noise_amp_na noise_load_na noise_covered_pct}]
+        set ranked [regexp -all -inline -line {^\* xdut\.\S+ +\S+ nA$} $output]
+        list [near [dict get $figures in_rms_na] 5.0 1e-6] [near [dict get $figures noise_amp_na] 3.0 1e-6] \
+            [near [dict get $figures noise_load_na] 4.0 1e-6] [near [dict get $figures noise_covered_pct] 100 1e-3] \
+            [regexp -all {[0-9.]+ nA} $ranked] [lindex $ranked 0] \
+            [regexp {xdut.xcmp.xmq has negative noise} $output]
+    } -result {1 1 1 1 2 {* xdut.xload.xr1               4.000 nA} 1}
+}
+
+test noise-uncovered "devices that do not add up to the total fail" -body {
+    noise_script noise_uncovered.txt
+} -match glob -result {failed: noise_devices: the devices add up to 69.44 % of the total*}
+
+test noise-overcovered "devices above the total without a negative one fail" -body {
+    noise_script noise_overcovered.txt
+} -match glob -result {failed: noise_devices: the devices add up to 156.25 % of the total*}
+
+test noise-garbled "a garbled contribution fails" -body {
+    noise_script noise_garbled.txt
+} -match glob -result {failed: noise_devices: *not understood*}
+
+test noise-missing "a missing noise file fails" -body {
+    noise_script no_such_file.txt
+} -match glob -result {failed: noise_devices: no readable*}
+
+# NETLIST DEVICES
+source [file join $root scripts deck.tcl]
+
+test netlist-devices "the MOS of one subcircuit are found, continuation lines included" -body {
+    deck::devices [case netlist.spice] amp
+} -result {nfet {xmni xmnd} pfet xmpd}
+
+test netlist-no-cell "a netlist without the subcircuit fails" -body {
+    deck::devices [case netlist.spice] comparator
+} -returnCodes error -match glob -result {*has no .subckt comparator*}
+
+test netlist-missing "a missing netlist fails" -body {
+    deck::devices [case no_such_file.txt] amp
+} -returnCodes error -match glob -result {*no readable netlist*}
 
 # FIGURES
 test figures-read "figures are read from name = number lines, the last one counting" -body {

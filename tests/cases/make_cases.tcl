@@ -24,11 +24,26 @@ for {set index -20} {$index <= 20} {incr index} {
 }
 write_case bent_line.txt $lines
 
+# The same line at twice the gain, for a second file of one dc bench.
+set doubled {}
+foreach line $lines {
+    lassign $line x y
+    lappend doubled [format "%.9e %.9e" $x [expr {2.0 * $y}]]
+}
+write_case bent_line_doubled.txt $doubled
+
 # STEPS
 # Input plateaus with 1 ns edges; the output follows gain times the input
 # with a first-order lag of its own time constant per step, starting where
 # the input edge starts. Columns as wrdata writes two vectors: t in t out.
-proc steps {name levels taus duration end {gain 8.0}} {
+# Options add to each step a slow component {weight tau} that the input
+# does not have, and a drift of the input (A/s from each edge) that the
+# output follows without lag, as a leaking photodiode does.
+proc steps {name levels taus duration end {gain 8.0} args} {
+    set options [dict merge [dict create slow {} drift 0.0 fine 320e-9] $args]
+    set slow [dict get $options slow]
+    set drift [dict get $options drift]
+    set fine [dict get $options fine]
     set lines {}
     set time 0.0
     while {$time <= $end + 1e-12} {
@@ -41,11 +56,18 @@ proc steps {name levels taus duration end {gain 8.0}} {
             set output [expr {$gain * $level}]
         } else {
             set tau [lindex $taus [expr {$segment - 1}]]
-            set output [expr {$gain * ($before + ($level - $before) * (1.0 - exp(-($time - $start) / $tau)))}]
+            set response [expr {exp(-($time - $start) / $tau)}]
+            if {[llength $slow] > 0} {
+                lassign [lindex $slow [expr {$segment - 1}]] weight slow_tau
+                set response [expr {(1.0 - $weight) * $response + $weight * exp(-($time - $start) / $slow_tau)}]
+            }
+            set output [expr {$gain * ($before + ($level - $before) * (1.0 - $response))}]
+            set input [expr {$input + $drift * ($time - $start)}]
+            set output [expr {$output + $gain * $drift * ($time - $start)}]
         }
         lappend lines [format "%.5e %.7e %.5e %.7e" $time $input $time $output]
-        # 1 ns samples for 320 ns after each edge, 10 ns elsewhere
-        set time [expr {$time - $start < 320e-9 && $segment > 0 ? $time + 1e-9 : $time + 10e-9}]
+        # 1 ns samples for a while after each edge, 10 ns elsewhere
+        set time [expr {$time - $start < $fine && $segment > 0 ? $time + 1e-9 : $time + 10e-9}]
         set next [expr {($segment + 1) * $duration}]
         if {$time > $next + 1e-12 && $segment + 1 < [llength $levels]} {
             set time $next
@@ -60,6 +82,68 @@ steps truncated.txt {0 5e-6 -5e-6} {20e-9 20e-9} 1e-6 2.06e-6
 steps dead.txt {0 5e-6 -5e-6} {20e-9 20e-9} 1e-6 3e-6 3.0
 steps inverted.txt {0 5e-6 -5e-6} {20e-9 20e-9} 1e-6 3e-6 -8.0
 steps double.txt {0 5e-6 -5e-6} {20e-9 20e-9} 1e-6 3e-6 16.0
+
+# SLOW TAILS AGAINST SETTLED FINAL VALUES
+# One percent of each step settles with 300 ns, so the output enters the
+# 0.1 % band 300 ns ln 10 = 690.8 ns after the edge. At the end of a 1 us
+# plateau it is still 0.01 exp(-3) = 0.498 of the band away.
+set tail {{0.01 300e-9} {0.01 300e-9}}
+steps tail_long.txt {0 5e-6 -5e-6} {20e-9 20e-9} 4e-6 12e-6 8.0 slow $tail fine 800e-9
+steps tail_short.txt {0 5e-6 -5e-6} {20e-9 20e-9} 1e-6 3e-6 8.0 slow $tail fine 1e-6
+write_case tail_finals.txt {"-5e-6 -40e-6" "0 0" "5e-6 40e-6"}
+write_case tail_finals_inverted.txt {"-5e-6 40e-6" "0 0" "5e-6 -40e-6"}
+write_case tail_finals_missing.txt {"-5e-6 -40e-6" "0 0"}
+write_case tail_finals_garbled.txt {"-5e-6 -40e-6" "0 zero" "5e-6 40e-6"}
+write_case tail_finals_wide.txt {"-5e-6 -40e-6 0" "0 0 0" "5e-6 40e-6 0"}
+
+# Residuals of 0.01 exp(-1.8 us / 400 ns) = 0.111 and 0.01 exp(-6) = 0.025
+# of the band at the start of the last tenth of 2 us plateaus, in both orders.
+steps residual_large_first.txt {0 5e-6 -5e-6} {20e-9 20e-9} 2e-6 6e-6 8.0 slow {{0.01 400e-9} {0.01 300e-9}}
+steps residual_large_last.txt {0 5e-6 -5e-6} {20e-9 20e-9} 2e-6 6e-6 8.0 slow {{0.01 300e-9} {0.01 400e-9}}
+
+# DRIFTING SOURCE
+# The input drifts by 2 nA per 500 ns after each edge and the output
+# follows it, so a tracked target settles as the 20 ns lag does. In the
+# second case one percent of each step also settles with 1 us, which the
+# input does not show; the tracked deviation then changes by
+# 0.01 (0.1578 - 0.0581) = 0.998 of the band between the last 0.3 us and
+# the 0.3 us a microsecond earlier, and the output enters the band
+# 1 us ln(1 / (0.1 + 0.0581)) = 1.845 us after the edge.
+steps drift.txt {0 5e-6 -5e-6} {20e-9 20e-9} 3e-6 9e-6 8.0 drift -4e-3
+steps drift_unsettled.txt {0 5e-6 -5e-6} {20e-9 20e-9} 3e-6 9e-6 8.0 drift -4e-3 slow {{0.01 1e-6} {0.01 1e-6}}
+
+# NOISE CONTRIBUTIONS
+# An input device of 3 nA and a load resistor of 2.4 and 3.2 nA in its two
+# parts (4 nA) make 5 nA; source parts are left out, and a switch with the
+# kit's negative noise reads nan.
+set noise {
+    "inoise_total = 5.0e-09"
+    "inoise_total.m.xdut.xamp.xmni.msky130_fd_pr__nfet_g5v0d10v5 = 3.0e-09"
+    "inoise_total.m.xdut.xamp.xmni.msky130_fd_pr__nfet_g5v0d10v5.id = 2.9e-09"
+    "inoise_total_r.xdut.xload.xr1.rbody = 2.4e-09"
+    "inoise_total_r.xdut.xload.xr1.rbody_thermal = 2.4e-09"
+    "inoise_total_r.xdut.xload.xr1.rhead = 3.2e-09"
+    "inoise_total.m.xdut.xcmp.xmq.msky130_fd_pr__nfet_g5v0d10v5 = -nan"
+}
+write_case noise_known.txt $noise
+write_case noise_known_reversed.txt [lreverse $noise]
+write_case noise_uncovered.txt [lreplace $noise 0 0 "inoise_total = 6.0e-09"]
+write_case noise_overcovered.txt [lreplace [lrange $noise 0 5] 0 0 "inoise_total = 4.0e-09"]
+write_case noise_garbled.txt [lreplace $noise 1 1 "inoise_total.m.xdut.xamp.xmni.msky130_fd_pr__nfet_g5v0d10v5 = abc"]
+
+# NETLIST
+write_case netlist.spice {
+    ".subckt amp col out vdd vss"
+    "XMNI a g col col sky130_fd_pr__nfet_g5v0d10v5 L=1 W=45"
+    "XMND xn gn vss vss"
+    "+ sky130_fd_pr__nfet_g5v0d10v5 L=2.5 W=4.8"
+    "XMPD xp gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2.4 W=11"
+    "XRP gp ap vss sky130_fd_pr__res_high_po W=1 L=400"
+    ".ends"
+    ".subckt bias iref vdd vss"
+    "XMREF iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4"
+    ".ends"
+}
 
 # GARBLED
 write_case garbled.txt {"0 1e-6" "1e-6 abc" "2e-6 3e-6"}

@@ -33,8 +33,10 @@ Every bench runs at the first eight crossings. The last crossing is the level_up
 
 `scripts/crossings.tcl` writes one scratch configuration per crossing into `build/crossings/`, from the benches, cells and rows of `signoff/channel.toml` and the locked limits, with the crossing as the only corner. Rows that name their own corners or use mismatch samples are left out, and the script says which. Each bench then runs through `signoff sim` at its crossing, two simulations at a time, so the rows are judged by the sign-off tool itself and the cells are the ones that the channel's configuration names, extracted where it gives a layout.
 
-The script prints one line per judged row (crossing, bench, figure, value, limit, and met or missed) and writes the same table to `build/crossings/table.md`. A run that fails, a row that is not measured and a bench that no row judges are listed below the table, and the script then exits non-zero, as it does for a missed row. Bench names on the command line run those benches alone, for example `tclsh scripts/crossings.tcl settle`.
+The script prints one line per judged row (crossing, bench, figure, value, limit, and met or missed) and writes the same table to `build/crossings/table.md`, followed by the cells that were simulated from their extracted layout. A run that fails, a row that is not measured and a bench that no row judges are listed below the table, and the script then exits non-zero, as it does for a missed row. Bench names on the command line run those benches alone, for example `tclsh scripts/crossings.tcl settle`.
 
 ## Results
 
 A case that breaks a block at a crossing is mended and kept as a row, or it is listed here with its figure.
+
+The target was built and run on the circuits of its time, before the amplifier's redesign was finished, with the output-resistance row of the dc bench added to the configuration (`dc.rout_mohm`, at least 5 MOhm). All 57 runs gave a value on the schematic netlists, and the dc, settle and startup benches were run again at all eight crossings once the channel simulated the extracted amplifier. Every row was met at every crossing except that output resistance. On the extracted amplifier it read 0.67 to 0.68 MOhm at the three 125 C crossings with high resistors and 2.6 to 4.7 MOhm at the others. That case is the amplifier's and stays open until the recorded run.
