@@ -7,7 +7,8 @@ whole channel: power-up, calibration, then dark, mid and bright rows
 .param tclk=100n
 .param tramp=1u
 .param tstart=10.07u
-.param vreset=1.33
+.param ireset=10u
+.param vkick=0.13
 .param cpd=10f
 .param tread=12u
 .param trow=3u
@@ -20,7 +21,12 @@ rvmid vmid_source vmid 200
 vsense vmid_channel vmid 0
 iref iref 0 pwl(0 0 {tramp} 5u)
 rref iref 0 100meg
-vreset_level vrst 0 {vreset}
+* The reset level follows the corner: a replica transconductor sets the gate
+* voltage at which a pixel sinks 10 uA, less the 0.13 V by which the row select
+* couples the photodiode up when it turns on.
+ireset_replica vdd reset_gate {ireset}
+xreset_replica reset_gate reset_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vreset_level reset_gate vrst {vkick}
 
 * column line, 750 Ohm and 2 pF in ten sections
 .include $ROOT/benches/column_line.spice
