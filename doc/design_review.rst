@@ -3,10 +3,14 @@ Design review
 
 The plan was reviewed before design work by readers who had only the
 specification, the plan and the locked limits, and a second reading of the
-plan followed. Each finding below names its failing case, its severity, the
-fix that the design carries, and the run that covers it. Every figure below comes from
-the schematic netlists, in ``signoff run signoff/channel.toml`` unless
-another run is named. What is still open stands in ``signoff/pending``.
+plan followed. The first cut was then read and run at the corners and
+crossings, and its cases are in the third table. The change of the plan that
+closes them was reviewed from the specification and the changed plan alone,
+and those cases are in the fourth table. Each finding names its failing case,
+its severity, the fix that the design carries, and the run that covers it.
+The figures of the first two tables come from the first cut's schematic
+netlists, in ``signoff run signoff/channel.toml``; the third and fourth
+tables name their runs. What is still open stands in ``signoff/pending``.
 
 First review
 ------------
@@ -149,3 +153,178 @@ Second reading
        high until the next one
      - ``sar`` at every corner holds start high 2.3 us past done (row
        sar_restart); the logic bench case is not built yet and is listed
+
+Corners, mismatch and the drawn amplifier
+-----------------------------------------
+
+The figures below come from ``signoff run signoff/channel.toml`` on the
+extracted amplifier unless another run is named. The reading of the work
+that follows the first cut found the same faults as C12 (device probes),
+C4 (the pixel's own drift), C2 (the swing counted with the DAC's range)
+and C5 (sigma against bandwidth), and a model row that a wrong model could
+meet, which comes with the model and is listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - column window: at ss_cold the column rests at 1.563 V, MNI has -14 mV
+       of margin at +5 uA and the input branch carries 4.23 uA against the
+       replica's 5.00 uA; at sf_cold 3.13 uA and -63 mV, because a resistor
+       sets vgp and nothing ties the column to its window
+     - serious
+     - replica common node held by a follower at a point of the window
+       taken from P and N mirror-diode replicas with their cascodes; vgp
+       drained by a weak-inversion sink; the resistor goes
+     - rows startup (late reference too), window_phase_margin and
+       amp_output_resistance at every corner; ``margins`` (``--schematic``)
+       prints the smallest VDS minus Vdsat at -5, 0 and +5 uA;
+       doc/notes/column-window.md
+   * - C2
+     - output cascodes at ss_hot lose 136 mV (P) and 78 mV (N) of
+       saturation at the swing ends, linearity 0.655 %
+     - serious
+     - 39/1 and 18/1 cascodes, gate lines from diodes at four times the
+       unit's density with the unit's length, so they track Vdsat; swing
+       budgeted at 24.1 kOhm x 8.24 x 5 uA plus the 0.6 uA residue
+     - rows linearity (also at codes 24 and 40), dac_output_resistance; the
+       output resistance budget of 5 MOhm is missed at the swing ends and
+       listed (doc/notes/amp-output-resistance.md)
+   * - C3
+     - slow tails: replica lines behind 2 pF with a high impedance (310 to
+       416 ns), DAC cascode lines self-biased through 170 kOhm, the disabled
+       comparator's floating tail
+     - serious
+     - replica lines held by the replica diodes and a 20 uA follower; array
+       cascode lines at 20 uA with 1 pF bypass and the input side on its own
+       lines; DAC cascode lines from their own diode stacks; preamplifier
+       nodes held in read mode
+     - rows settling, settle_residual, channel, channel_residual,
+       dac_step_error, comparator_read_input; doc/notes/settling-tails.md,
+       trim_dac-cascode-lines.md, comparator-read-mode.md
+   * - C4
+     - settling read against the mean of a 1 us plateau's last 100 ns; the
+       channel judged against a pixel that leaks at 125 C
+     - serious
+     - steps judged against settled operating points from a dc sweep, 4 us
+       plateaus, residual printed; the channel target follows 8 times the
+       sensed pixel change, rows held 3 us
+     - rows settle_residual and channel_residual; tests/measure.test
+       (56 cases)
+   * - C5
+     - offset before trim of 1.33 uA sigma against a range of about
+       3 sigma
+     - serious
+     - units at 1.25 times the area, sized to the extracted bandwidth at
+       ss_hot; the sigma is a stretch row and the trade is recorded
+     - row offset_before_sigma (stretch); doc/notes/mirror-sizing.md
+   * - C6
+     - offset after calibration leans negative (mean -0.18 uA), the dark
+       source's +0.34 % sits outside the loop
+     - serious
+     - half-LSB sink on the comparator's input while calibrating; dark
+       source and its reference as stacks of two 17/20 devices at low gm/Id;
+       the +0.34 % was the bench reference's 100 MOhm, and the dark source
+       now follows its reference within 0.02 %
+     - rows offset, offset_corners, trim_residue_low, trim_residue_high;
+       ``cal_devices`` (``--schematic``) prints the dark level per sample;
+       doc/notes/trim_dac-residue.md, dark_source-matching.md
+   * - C7
+     - dac_dnl without samples sees no mismatch
+     - serious
+     - 30 samples; each step divided by the magnitude of the LSB, so a step
+       of the wrong sign reads above 1 LSB
+     - row dac_dnl with 30 samples; doc/notes/trim_dac-mismatch.md
+   * - C8
+     - the sar bench ran on a B-source comparator and an ideal offset
+       current
+     - serious
+     - the comparator cell with its bias, enable from level_up, and the
+       offset as a bench voltage behind 1 MOhm
+     - rows sar_cycles, sar_restart, sar_reset
+   * - C9
+     - start held high through reset launches a calibration; reset
+       released asynchronously
+     - minor
+     - start_seen resets high, two-flop reset synchroniser
+     - row sar_reset; doc/notes/trim_sar-reset.md
+   * - C10
+     - compensation: no zero in the present placement, the note's N mirror
+       numbers gave 110 kOhm where they give 82.5 kOhm, end capacitance
+       left out
+     - minor
+     - both placements run at ss_hot and sf_cold; the present one kept
+       (the paper's buys bandwidth but not settling, and raises the noise
+       estimate from 14.6 to 18.8 nA rms); numbers corrected
+     - rows bandwidth, peaking; doc/notes/compensation.md
+   * - C11
+     - start-up never began from zero reference current
+     - minor
+     - a second channel copy whose reference arrives 5 us after the supply
+     - row startup at every corner (both copies)
+   * - C12
+     - device probes void every run once the amplifier is extracted
+     - serious
+     - rows read ports and labelled nets; input-branch current from the
+       vddi pin; per-device figures in ``margins``, ``cal_devices`` and
+       ``noise_devices``, which no row uses
+     - every channel bench on the extracted amplifier
+   * - C13
+     - crossings not yet run
+     - minor
+     - ``make crossings``, run once outside CI
+     - doc/notes/crossings.md
+
+Review of the changed plan
+--------------------------
+
+The window follower, the cascode bias, the DAC's half LSB and the reset
+changes were reviewed from the specification and the changed plan alone
+before they were built. The reviewer worked by hand from the kit's model
+cards and ran one operating-point check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CR1
+     - at ss_hot out reaches 2.507 V; a 11/2.4 unit and a 13/1 cascode
+       need 0.538 V at 8.1 uA, 45 mV more than the 0.493 V left, and the
+       array's output resistance falls to 0.3 MOhm
+     - serious
+     - cascodes widened to 39/1 and 18/1 and their bias rebalanced; the
+       margin that is left (25 to 35 mV per device) still keeps the output
+       resistance under the 5 MOhm budget
+     - rows linearity and amp_output_resistance (listed)
+   * - CR2
+     - input devices give 1/gm of 14.5 and 13.8 kOhm at ss_hot, 7.1 kOhm
+       together, so the input pole is 9.2 MHz, not 14 MHz
+     - serious
+     - the bandwidth margin is taken from the extracted amplifier, and the
+       mirror area is sized to it
+     - rows bandwidth and amp_bandwidth; doc/notes/mirror-sizing.md
+   * - CR3
+     - a permanent half-LSB source in the DAC is absorbed by the search
+       and does not centre the residue
+     - minor
+     - the half LSB is sunk from the comparator's input only while
+       calibrating
+     - rows trim_residue_low and trim_residue_high
+   * - CR4
+     - without the 2 pF capacitors the replica lines and the follower put
+       16 to 21 nA rms on the input
+     - minor
+     - the 2 pF capacitors stay, now on low-impedance lines, and the
+       follower runs on 20 uA
+     - stretch row noise; doc/notes/column-window.md

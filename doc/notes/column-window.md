@@ -11,17 +11,17 @@ The first cut set `vgp` with a 70 kOhm res_high_po below the replica, so the col
 
 ## Figures
 
-Schematic amp, dc bench at zero input, `signoff sim signoff/channel.toml dc --corner X` with the margins diagnostic (`margins`, `--schematic`):
+Zero-input operating point and the smallest VDS minus Vdsat of any device of the amp, from the margins diagnostic on the schematic amp (`signoff sim signoff/channel.toml margins --corner X --schematic`). The input-branch current is the startup bench's, on the extracted amp with the reference ramped with the supply and with it arriving 5 us late.
 
-| corner | column, V | vtop, V | vbot, V | MNI margin at +5 uA, mV | MPI margin at -5 uA, mV | input branch, uA |
+| corner | column, V | vgn, V | vgp, V | smallest margin N at -5 / 0 / +5 uA, mV | smallest margin P at -5 / 0 / +5 uA, mV | input branch, uA |
 |---|---|---|---|---|---|---|
-| tt | 1.52 | 2.01 | 1.05 | 393 | 442 | 4.93 |
-| ss_hot | 1.45 | 1.84 | 0.97 | 253 | 324 | 4.86 |
-| ss_cold | 1.39 | 1.65 | 1.06 | 136 | 213 | 4.48 |
-| ff_cold | 1.66 | 2.23 | 1.11 | 550 | 528 | 4.99 |
-| sf_cold | 1.34 | 1.60 | 0.98 | 142 | 253 | 4.35 |
+| tt | 1.586 | 2.362 | 0.565 | 42 / 111 / 169 | 159 / 94 / 14 | 4.88, 4.80 |
+| ss_hot | 1.451 | 2.123 | 0.570 | 49 / 140 / 216 | 197 / 119 / 23 | 4.84, 4.83 |
+| ss_cold | 1.390 | 2.290 | 0.198 | 48 / 107 / 139 | 147 / 87 / 14 | 4.47, 4.56 |
+| ff_cold | 1.730 | 2.566 | 0.625 | 37 / 92 / 137 | 132 / 76 / 8 | 4.96, 5.10 |
+| sf_cold | 1.336 | 2.128 | 0.102 | 50 / 111 / 155 | 149 / 88 / 11 | 4.35, 4.23 |
 
-The margins are VDS minus Vdsat of the input devices at the swing end where they are smallest. The branch still carries less than the replica at the cold corners, by 10 % at ss_cold and 13 % at sf_cold, because the replica diodes see VDS = VGS (about 0.9 V) and the input devices only 0.25 to 0.3 V, and drain-induced barrier lowering at L = 1 um moves the current by that much at -40 C. A replica with the input devices' drain voltage would need a second loop, and the start-up row (3.5 to 7.0 uA) keeps the margin.
+Every device is saturated at every corner and swing end. The smallest margins belong to the output arrays at the swing ends (doc/notes/amp-output-resistance.md), not to the input devices. At sf_cold `vgp` sits at 0.10 V, under the plan's 0.15 V, and the weak-inversion sink still carries its current there. The branch still carries less than the replica at the cold corners, by 10 % at ss_cold and 13 % at sf_cold, because the replica diodes see VDS = VGS (about 0.9 V) and the input devices only 0.25 to 0.3 V, and drain-induced barrier lowering at L = 1 um moves the current by that much at -40 C. A replica with the input devices' drain voltage would need a second loop, and the start-up row (3.5 to 7.0 uA) keeps the margin.
 
 The follower's loop gain, broken at `repm_sense` (`window_loop` bench, extracted amplifier), has 114 to 122 degrees of phase margin and a unity-gain frequency of 5.9 to 11 MHz over the five corners (row window_phase_margin, at least 60).
 

@@ -37,6 +37,19 @@ The script prints one line per judged row (crossing, bench, figure, value, limit
 
 ## Results
 
-A case that breaks a block at a crossing is mended and kept as a row, or it is listed here with its figure.
+`make crossings`, run once outside CI on the final circuits with the extracted amplifier, gave 57 runs with a value each and no failed run. Of 137 judged rows, 129 were met and 8 missed, and every miss is the output resistance of amplifier and DAC (row amp_output_resistance), which misses at the sign-off corners too and stands in `signoff/pending` (doc/notes/amp-output-resistance.md). The make target exits non-zero because of those misses.
 
-The target was built and run on the circuits of its time, before the amplifier's redesign was finished, with the output-resistance row of the dc bench added to the configuration (`dc.rout_mohm`, at least 5 MOhm). All 57 runs gave a value on the schematic netlists, and the dc, settle and startup benches were run again at all eight crossings once the channel simulated the extracted amplifier. Every row was met at every crossing except that output resistance. On the extracted amplifier it read 0.67 to 0.68 MOhm at the three 125 C crossings with high resistors and 2.6 to 4.7 MOhm at the others. That case is the amplifier's and stays open until the recorded run.
+| crossing | settling, ns | linearity, % of 40 uA | input branch after start-up, uA | output resistance, MOhm |
+|---|---|---|---|---|
+| ss_3v6_cold | 181 | 0.19 | 4.74 | 4.49 |
+| sf_3v0_cold | 252 | 0.17 | 4.23 | 2.59 |
+| sf_3v0_hot | 229 | 0.37 | 4.90 | 0.68 |
+| fs_3v0_hot | 221 | 0.36 | 4.87 | 0.67 |
+| fs_3v0_cold | 212 | 0.23 | 4.31 | 3.07 |
+| ff_3v0_hot_high_rc | 219 | 0.33 | 4.98 | 0.67 |
+| ff_3v0_hot_low_rc | 222 | 0.10 | 4.98 | 3.14 |
+| ss_3v0_cold_low_rc | 200 | 0.17 | 4.47 | 4.73 |
+
+The DAC, comparator, shifter and sar rows were met at every crossing, and level_up at fs, 3.6 V, -40 C with 1.6 V logic switches in 1.25 ns. Before the fixes the first cut missed settling at sf 3.0 V -40 C (372 ns), sf 3.0 V 125 C (314 ns), fs 3.0 V 125 C (312 ns) and ff 3.0 V 125 C with high resistors (393 ns, linearity 0.651 %).
+
+The ac bench is not among the shortest benches and was not run at the crossings, so the bandwidth there rests on the sign-off corners.
