@@ -20,24 +20,27 @@ The pixel, its photodiode model and the row drivers belong to the testbenches. E
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn yet), from `signoff run signoff/channel.toml` unless a row names another run. Input current is the current that the selected row draws from the column beyond the 5 uA dark level, and load current flows from `out` into `vmid`.
+The figures come from `signoff run signoff/channel.toml`, in which the amplifier is simulated from its extracted layout (capacitance only) and every other cell from its schematic netlist, unless a row names another run. The drawn amplifier alone is judged by `signoff run signoff/amp.toml`. Input current is the current that the selected row draws from the column beyond the 5 uA dark level, and load current flows from `out` into `vmid`.
 
 | parameter | tt | worst corner | limit | source |
 |---|---|---|---|---|
-| current gain | 7.994 | 7.973 (ss_hot) | 7.76 to 8.24 | dc, schematic |
-| deviation from best-fit line, % of 40 uA | 0.046 | 0.655 (ss_hot) | 0.5 | dc, schematic |
-| -3 dB bandwidth, MHz | 9.35 | 7.63 (ss_hot) | at least 6 | ac, schematic |
-| gain peaking, dB | 0.0005 | 0.003 (ss_cold) | 1.0 | ac, schematic |
-| settling to 0.1 %, ns | 243 | 400 (ss_cold) | 300 | settle, schematic |
-| input-branch current after supply ramp, uA | 4.80 | 4.23 (ss_cold) | 3.5 to 7.0 | startup, schematic |
-| offset after calibration, uA | -0.147 | -0.535 (tt, 30 mismatch samples) | -0.6 to 0.6 | cal, schematic with trim_sar in d_cosim |
-| offset before trim, uA, 30 samples | sigma 1.33 | -3.04 | -4.0 to 4.0 (stretch) | cal, schematic |
-| supply current, uA | 73.6 | | 170 (tt only) | supply, schematic |
-| input-referred noise to 20 MHz, nA rms | 12.3 | | 15 (stretch, tt only) | noise, .noise estimate, schematic |
-| calibrated code against a static code sweep, codes | 0 | 0 | 1 | trim, schematic with trim_sar in d_cosim |
-| whole channel settling after row changes, ns | 251 | 753 (ss_hot) | 300 | channel, schematic with trim_sar in d_cosim |
+| current gain, at codes 24, 32 and 40 | 8.015 | 7.988 (sf_cold), 8.019 (ss_cold) | 7.76 to 8.24 | dc, extracted amp |
+| deviation from best-fit line, % of 40 uA | 0.075 | 0.318 (ss_hot) | 0.5 | dc, extracted amp |
+| -3 dB bandwidth, MHz | 8.04 | 6.54 (ss_hot) | at least 6 | ac, extracted amp |
+| -3 dB bandwidth of the amplifier alone, MHz | 8.30 | 6.75 (ss_hot) | at least 6 | amp_ac in signoff/amp.toml, extracted amp |
+| gain peaking, dB | 0 | 0 | 1.0 | ac, extracted amp |
+| settling to 0.1 %, ns | 182 | 257 (ss_cold) | 300 | settle, extracted amp |
+| input-branch current after supply ramp, uA (reference with the supply, and 5 us late) | 4.88, 4.80 | 4.23 (sf_cold) | 3.5 to 7.0 | startup, extracted amp |
+| offset after calibration, uA | -0.155 | -0.340 (tt, 30 mismatch samples) | -0.6 to 0.6 | cal, extracted amp with trim_sar in d_cosim |
+| offset before trim, uA, 30 samples | sigma 0.726 | -1.37 to 1.63 | sigma at most 1.0 (stretch) | cal, extracted amp |
+| supply current, uA | 150.2 | | 170 (tt only) | supply, extracted amp |
+| input-referred noise to 20 MHz, nA rms | 15.09, missed | | 15 (stretch, tt only) | noise, .noise estimate, extracted amp |
+| calibrated code against a static code sweep, codes | 0 | 0 | 1 | trim, extracted amp with trim_sar in d_cosim |
+| whole channel settling after row changes, ns | 180 | 224 (ss_cold) | 300 | channel, extracted amp with trim_sar in d_cosim |
+| output resistance of amp and DAC at the swing ends, MOhm | 4.19, missed | 0.675 (ss_hot), missed | at least 5 (the plan's budget) | dc, extracted amp |
+| window follower phase margin, degrees | 118 | 114 (ff_cold) | at least 60 | window_loop, extracted amp |
 
-Offset after calibration at the other corners, without mismatch, is -0.121 uA (ss_hot), -0.045 uA (ss_cold) and -0.185 uA (ff_cold), from `signoff sim signoff/channel.toml cal --corner CORNER --samples 0`. Rows that are not met yet, and every part not built yet, are listed with their figures in `signoff/pending`.
+Offset after calibration at the other corners, without mismatch, lies between -0.163 uA (ff_cold) and -0.006 uA (ss_cold) (row offset_corners). Over the 30 samples its mean is -0.112 uA. Most of that lean comes from the bench's reference, whose 100 MOhm source resistance adds about 0.3 % to the 5 uA dark level. At a sigma of 0.726 uA before trim, about 0.0015 % of 256-column frames would hold a column outside the DAC's range of plus and minus 3.94 uA. The amplifier's layout is 60 x 165 um (9,850 um2), so it fits a column pitch of 60 um, and it passes DRC (KLayout's deck and Magic's full rules) and LVS. Every crossing of process, supply, temperature and resistor corner was run once outside CI by `make crossings` (doc/notes/crossings.md). Rows that are not met yet, and every part not built yet, are listed with their figures in `signoff/pending`.
 
 ## Running
 
@@ -48,21 +51,26 @@ make channel    # the main job: the whole channel at typical, printing its figur
 make test       # the tests: schematic tables, measurement tests, then the whole sign-off
 ```
 
-`make test` needs the sign-off tool `signoff` on the path. It runs every bench at tt, ss_hot, ss_cold and ff_cold and the 30-sample mismatch run, and its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make test`.
+`make test` needs the sign-off tool `signoff` on the path. It draws the amplifier, then runs `signoff run signoff/amp.toml` (DRC, LVS, extraction and the drawn amplifier's bandwidth at five corners) and `signoff run signoff/channel.toml` (every bench at tt, ss_hot, ss_cold, ff_cold and sf_cold, and the 30-sample mismatch runs, on the extracted amplifier). The last line of each run is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make test`.
 
-The flow needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, tclsh with tcltest, and the sky130A kit under `$PDK_ROOT`.
+`make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and resistor corner that the specification's ranges allow. It is run once outside CI, and its results are in doc/notes/crossings.md.
+
+The flow needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen and KLayout, tclsh with tcltest, and the sky130A kit under `$PDK_ROOT`.
 
 ## Views
 
 | view | where |
 |---|---|
 | leaf cells (xschem schematic and symbol) | `xschem/CELL.sch`, `xschem/CELL.sym` |
+| amplifier layout, one Magic Tcl script | `layout/amp.tcl`, run by `make layout` into `build/layout/`; picture in `doc/amp_layout.png` (`make layout-png`) |
 | device tables that type out the schematics | `xschem/CELL.tcl`, run by `make schematics` through `scripts/schematic.tcl`; `pixel.sch` is drawn by hand |
 | channel top, hand-written SPICE | `spice/channel.spice` |
 | calibration logic | `rtl/trim_sar.sv` |
 | testbenches | `benches/*.sp` |
 | measurements (line fit, settling) | `scripts/measure.tcl`, `scripts/linefit.tcl`, `scripts/settle.tcl` |
-| sign-off configuration and pending list | `signoff/channel.toml`, `signoff/pending` |
+| device diagnostics, run with `--schematic` | benches `margins`, `cal_devices`, `noise_devices` in `signoff/channel.toml`, which no row reads |
+| crossing runs | `scripts/crossings.tcl`, run by `make crossings` |
+| sign-off configurations and pending list | `signoff/channel.toml`, `signoff/amp.toml`, `signoff/pending` |
 | design review and design notes | `doc/design_review.rst`, `doc/notes/` |
 
 Do not edit a typed-out `.sch` by hand. Edit its table and run `make schematics`, because `make test` fails when a committed schematic differs from its table.
@@ -75,11 +83,12 @@ Do not edit a typed-out `.sch` by hand. Edit its table and run `make schematics`
 | out | out | analog | load node, vmid plus or minus 1.0 V at full scale |
 | vmid | in | analog | mid-rail reference from the system |
 | iref | in | analog | 5 uA reference current drawn by the system |
-| code[5:0] | in | 1.8 V | trim code, 32 gives zero |
+| code[5:0] | in | 1.8 V | trim code; code c adds (c - 31.5) x 125 nA to out |
 | cal | in | 1.8 V | steers the dark level away and biases the preamplifier |
 | strobe | in | 1.8 V | comparator clock, evaluates while high |
 | cmp | out | 1.8 V | high when out is above vmid |
 | vdd | supply | | 3.0 to 3.6 V |
+| vddi | supply | | the amplifier's input-side P mirror, joined to vdd in the system and kept apart so that the input-branch current can be sensed |
 | vlogic | supply | | 1.60 to 1.95 V |
 | vss | supply | | ground |
 
@@ -90,12 +99,12 @@ trim_sar adds `clk` (10 MHz), `rst_n`, `start` and `done`. A calibration begins 
 | cell | function |
 |---|---|
 | pixel | reset, transconductor and row select; 0 to 10 uA into the column |
-| bias | takes iref and makes the gate lines, the replica current and the sinks for the DAC and comparator |
+| bias | takes iref and makes the gate lines, the replica currents, the cascode gates and the sinks for the DAC and comparator; its window follower holds the replica common node between P and N mirror-diode replicas |
 | dark_source | cascoded PMOS mirror, 5 uA into the column, steered to vss while cal is high |
-| amp | class AB push-pull current amplifier of gain 8 |
-| trim_dac | 6-bit bipolar current-steering DAC, LSB 125 nA |
+| amp | class AB push-pull current amplifier of gain 8, drawn in Magic (60 x 165 um) |
+| trim_dac | 6-bit sign-magnitude current-steering DAC, LSB 125 nA, plus and minus 31.5 LSB |
 | rload | 20 kOhm res_high_po from out to vmid |
-| comparator | preamplifier, StrongARM latch and set-reset latch |
+| comparator | preamplifier, StrongARM latch and set-reset latch; held in read mode, and sinks half an LSB from out while calibrating so that the residue is centred |
 | level_up | 1.8 V to 3.3 V shifter with true and complement outputs |
 | level_down | 3.3 V to 1.8 V shifter for cmp |
 | trim_sar | SAR state machine, simulated inside ngspice through d_cosim |

@@ -9,3 +9,7 @@ At 3.0 V, 125 C and the high resistor corner, out swings far enough at plus and 
 ## ss_cold: column too high for the N input device
 
 At 3.0 V and -40 C the column rests at 1.56 V, because VSG of the P input device rises to 1.19 V and the replica resistor also reads high. The N input device then has only its Vdsat across it at +5 uA (margin -14 mV), and settling grows to 389 ns. The resistor-set `vgp` does not track the upper bound of the column window, which is vdd minus VSG of the P mirror. The fix is to set `vgp` from a replica of that bound, or to lower the resistor and accept less margin at ss_hot, where the lower bound has room.
+
+## Outcome
+
+Both fixes were made (doc/notes/column-window.md and doc/notes/settling-tails.md), with wider cascodes (39/1 and 18/1) and gate lines from diodes at four times the unit's density. Linearity at ss_hot is 0.21 % and settling 227 ns on the extracted amplifier in the sign-off run.

@@ -1,6 +1,6 @@
 # Drawn amplifier
 
-The amplifier is drawn by `layout/amp.tcl`, which `make layout` runs in Magic in batch. Every device comes from the kit's generators, and the script adds only taps, wells, wires and labels. The cell is 56.6 um wide and 162.6 um tall (9200 um2), so it fits a column pitch of 56.6 um. `make layout-png` renders `doc/amp_layout.png` from the built GDS with KLayout. The PNG is a generated file.
+The amplifier is drawn by `layout/amp.tcl`, which `make layout` runs in Magic in batch. Every device comes from the kit's generators, and the script adds only taps, wells, wires and labels. With the units at 12.3/2.7 (P) and 5.4/2.8 (N) the cell is 59.9 um wide and 164.5 um tall (9850 um2), so it fits a column pitch of 60 um. `make layout-png` renders `doc/amp_layout.png` from the built GDS with KLayout. The PNG is a generated file.
 
 ## Floorplan
 
@@ -30,24 +30,25 @@ Every port is labelled on its metal2 bus.
 | check | result | run |
 |---|---|---|
 | DRC, KLayout's deck and Magic's full rules | 0 errors | `signoff run signoff/amp.toml --only drc` |
-| LVS | match, see the open item below | `signoff extract signoff/amp.toml amp` |
-| layout fault `amp_layout_cascode_drain` | caught by LVS | `signoff run` with the schematic's wire loads removed |
+| LVS | match | `signoff run signoff/amp.toml` |
+| layout fault `amp_layout_cascode_drain` | caught by LVS | `signoff run signoff/amp.toml` |
+| schematic fault `amp_unit_gate` | caught by LVS | `signoff run signoff/amp.toml` |
 
--3 dB bandwidth of `amp_ac` (limit at least 6 MHz), from `signoff sim signoff/amp.toml amp_ac --corner CORNER`, with and without `--schematic`:
+-3 dB bandwidth of `amp_ac` (limit at least 6 MHz) on the extracted amplifier, from `signoff sim signoff/amp.toml amp_ac --corner CORNER`:
 
-| corner | extracted, MHz | schematic, MHz |
+| corner | first units (11/2.4, 4.8/2.5), MHz | present units, MHz |
 |---|---|---|
-| tt | 9.26 | 9.99 |
-| ss_hot | 7.53 | 8.11 |
-| ss_cold | 9.97 | 10.91 |
-| ff_cold | 11.20 | 12.05 |
-| sf_cold | 9.85 | 10.69 |
+| tt | 9.26 | 8.30 |
+| ss_hot | 7.53 | 6.75 |
+| ss_cold | 9.97 | 8.92 |
+| ff_cold | 11.20 | 10.02 |
+| sf_cold | 9.85 | 8.81 |
 
-The bench shows no peaking at any corner. The extracted figures were run against a copy of the schematic netlist without its estimated wire loads, because of the open item below. The extraction itself does not read the schematic.
+The bench shows no peaking at any corner. The first units' figures were taken with the bias cell as it stood while the layout was drawn.
 
-## Open item
+## Wire loads
 
-`signoff run signoff/amp.toml` fails LVS because the schematic netlist still holds its estimated wire loads (`CWcol`, `CWap` and the others), which LVS refuses as ideal elements that can't be drawn. The fault then fails too, because LVS has no passing item to turn. A drawn block loses its estimated wire loads, so the wire-load section of `xschem/amp.tcl` must go. With a copy of the netlist without those lines the whole run ends SIGNOFF PASS in about 12 s.
+The first LVS runs failed because the amplifier's schematic still held its estimated wire loads, which LVS refuses as elements that can't be drawn. A drawn block loses its estimates, so the wire-load section of `xschem/amp.tcl` went, and the channel takes the amplifier's wiring from its extraction.
 
 ## Failures met while drawing
 
