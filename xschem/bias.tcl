@@ -5,6 +5,8 @@ source [file join [file dirname [info script]] .. scripts schematic.tcl]
 set p_reference {17 20}
 set p_half {4.25 20}
 set p_reference_cascode {10 2}
+set p_cascode_diode {1.6 2.7}
+set n_cascode_diode {0.79 2.8}
 
 schematic::begin bias
 
@@ -38,28 +40,20 @@ schematic::row
 schematic::pmos MPBN vbn vbp vdd vdd {*}$p_half -note "half current"
 schematic::nmos MNBN vbn vbn vss vss 5 4 -note "sink reference, 2.5 uA"
 schematic::pmos MPCN vcn vbp vdd vdd 34 20 -note "about 20 uA, a low impedance for the kicked array line"
-schematic::nmos MNCN1 vcn vcn vss vss 0.79 2.8 -note "unit at 4x density, VGS of the cascode plus unit margin"
-schematic::nmos MNCN2 vcn vcn vss vss 0.79 2.8 -note "eight copies of MNCNI, since a narrow device shifts VT"
-schematic::nmos MNCN3 vcn vcn vss vss 0.79 2.8 -note ""
-schematic::nmos MNCN4 vcn vcn vss vss 0.79 2.8 -note ""
-schematic::nmos MNCN5 vcn vcn vss vss 0.79 2.8 -note ""
-schematic::nmos MNCN6 vcn vcn vss vss 0.79 2.8 -note ""
-schematic::nmos MNCN7 vcn vcn vss vss 0.79 2.8 -note ""
-schematic::nmos MNCN8 vcn vcn vss vss 0.79 2.8 -note ""
+foreach {k note} {1 "unit at 4x density, VGS of the cascode plus unit margin" 2 "eight copies of MNCNI, since a narrow device shifts VT"
+                3 "" 4 "" 5 "" 6 "" 7 "" 8 ""} {
+    schematic::nmos MNCN$k vcn vcn vss vss {*}$n_cascode_diode -note $note
+}
 schematic::nmos MKCN vss vcn vss vss 20 20 -note "bypass, about 1 pF against the array kick"
 schematic::nmos MNCP vcp vbn vss vss 40 4 -note "20 uA, a low impedance for the kicked array line"
-schematic::pmos MPCP1 vcp vcp vdd vdd 1.6 2.7 -note "unit at 4x density, VSG of the cascode plus unit margin"
-schematic::pmos MPCP2 vcp vcp vdd vdd 1.6 2.7 -note "eight copies of MPCPI"
-schematic::pmos MPCP3 vcp vcp vdd vdd 1.6 2.7 -note ""
-schematic::pmos MPCP4 vcp vcp vdd vdd 1.6 2.7 -note ""
-schematic::pmos MPCP5 vcp vcp vdd vdd 1.6 2.7 -note ""
-schematic::pmos MPCP6 vcp vcp vdd vdd 1.6 2.7 -note ""
-schematic::pmos MPCP7 vcp vcp vdd vdd 1.6 2.7 -note ""
-schematic::pmos MPCP8 vcp vcp vdd vdd 1.6 2.7 -note ""
+foreach {k note} {1 "unit at 4x density, VSG of the cascode plus unit margin" 2 "eight copies of MPCPI"
+                3 "" 4 "" 5 "" 6 "" 7 "" 8 ""} {
+    schematic::pmos MPCP$k vcp vcp vdd vdd {*}$p_cascode_diode -note $note
+}
 schematic::pmos MKCP vdd vcp vdd vdd 20 20 -note "bypass, about 1 pF against the array kick"
 schematic::pmos MPCNI vcni vbp vdd vdd {*}$p_half -note "half current"
-schematic::nmos MNCNI vcni vcni vss vss 0.79 2.8 -note "copy of MNCN at its density, for the input-side cascode"
-schematic::pmos MPCPI vcpi vcpi vdd vdd 1.6 2.7 -note "copy of MPCP at its density, for the input-side cascode"
+schematic::nmos MNCNI vcni vcni vss vss {*}$n_cascode_diode -note "copy of MNCN at its density, for the input-side cascode"
+schematic::pmos MPCPI vcpi vcpi vdd vdd {*}$p_cascode_diode -note "copy of MPCP at its density, for the input-side cascode"
 schematic::nmos MNCPI vcpi vbn vss vss 5 4 -note "copy of the sink reference, 2.5 uA"
 schematic::row
 
