@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the
-specification, the plan and the locked limits, and a second reading of the
-plan followed. The first cut was then read and run at the corners and
+The plan was reviewed before design work from the specification, the plan
+and the locked limits alone, and a second reading of the plan followed. The first cut was then read and run at the corners and
 crossings, and its cases are in the third table. The change of the plan that
 closes them was reviewed from the specification and the changed plan alone,
 and those cases are in the fourth table. Each finding names its failing case,
@@ -77,7 +76,7 @@ First review
      - serious
      - pull-downs with 1.5 times the strength needed at that point
      - ``shifters`` at every corner, 1.75 ns at worst (row
-       level_up_delay); one run by hand at fs, 1.6 V logic, 3.6 V and
+       level_up_delay); one run outside CI at fs, 1.6 V logic, 3.6 V and
        -40 C gave 1.19 ns, and the pull-down still flipped at an eighth of
        its width; the crossing runs as a set are listed
    * - DR7
@@ -286,8 +285,8 @@ Review of the changed plan
 
 The window follower, the cascode bias, the DAC's half LSB and the reset
 changes were reviewed from the specification and the changed plan alone
-before they were built. The reviewer worked by hand from the kit's model
-cards and ran one operating-point check.
+before they were built. The review worked from the kit's model cards and
+one operating-point check.
 
 .. list-table::
    :header-rows: 1

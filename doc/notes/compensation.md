@@ -8,7 +8,7 @@ The paper's half circuit ("Current Mode Approach: High Performance 0.35 um CMOS 
 
     s^2 R Cgs3 (Cgs4 + Cgs5) + s (Cgs4 + Cgs5) + gm3
 
-with the zero of equation 4 at 1/(R Cgs3). In our mirror every gate sits behind the resistor, so the capacitance alone at the resistor's input end is the input node capacitance C_A (junctions of the input device and the cascode, overlap and wire). The same denominator holds with Cgs3 replaced by C_A and Cgs4 + Cgs5 replaced by the whole gate line C_G. The zero of equation 4 does not appear, because the output units are behind the resistor too. We kept this placement because the resistor's thermal noise then enters inside the diode loop and is cancelled at low frequency, while in the paper's placement it would reach the output directly (by hand estimate about 6 nA rms input-referred per mirror at 130 kOhm).
+with the zero of equation 4 at 1/(R Cgs3). In our mirror every gate sits behind the resistor, so the capacitance alone at the resistor's input end is the input node capacitance C_A (junctions of the input device and the cascode, overlap and wire). The same denominator holds with Cgs3 replaced by C_A and Cgs4 + Cgs5 replaced by the whole gate line C_G. The zero of equation 4 does not appear, because the output units are behind the resistor too. We kept this placement because the resistor's thermal noise then enters inside the diode loop and is cancelled at low frequency, while in the paper's placement it would reach the output directly (estimated at about 6 nA rms input-referred per mirror at 130 kOhm).
 
 The poles of equation 5 become a complex pair once 4 gm3 R C_A / C_G exceeds 1. Then
 
@@ -33,7 +33,7 @@ Operating point from the dc bench conditions at zero input on the first cut's un
 | chosen R (res_high_po, W = 1 um) | L = 400 um, about 133 kOhm | L = 330 um, about 110 kOhm |
 | zeta at the chosen R, with the end capacitance | 0.58 | 0.54 |
 
-The first version of this note gave 110 kOhm for the N mirror at zeta 0.71, which was an arithmetic slip: its own numbers give 82.5 kOhm. By hand the chosen resistors therefore sit below zeta 0.71, where a second-order pair alone would peak by 0.5 to 0.8 dB. The measured response shows no such peaking, because the column's input pole (about 9 MHz at ss_hot with 7.4 kOhm of input resistance and 2.45 pF) lies below the mirror pair and rounds its peak off.
+The first version of this note gave 110 kOhm for the N mirror at zeta 0.71, which was an arithmetic slip: its own numbers give 82.5 kOhm. By these equations the chosen resistors therefore sit below zeta 0.71, where a second-order pair alone would peak by 0.5 to 0.8 dB. The measured response shows no such peaking, because the column's input pole (about 9 MHz at ss_hot with 7.4 kOhm of input resistance and 2.45 pF) lies below the mirror pair and rounds its peak off.
 
 ## Placement against the paper's
 
