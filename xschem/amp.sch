@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {typed out by xschem/amp.tcl, edit the table there} 0 -130 0 0 0.2 0.2 {}
-T {column load includes the n-well and deep n-well of the input devices} 0 -100 0 0 0.2 0.2 {}
+T {wire loads and well capacitance come from the extracted layout} 0 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MNI W=45 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vgn}

@@ -1,13 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] .. scripts schematic.tcl]
-
-# SIZES
-set p_unit {12.3 2.7}
-set p_cascode {39 1}
-set n_unit {5.4 2.8}
-set n_cascode {18 1}
-set n_input {45 1}
-set p_input {75 1}
+source [file join [file dirname [info script]] sizes amp.tcl]
 
 schematic::begin amp
 
@@ -25,7 +18,7 @@ schematic::port vddi top
 schematic::port vdd top
 schematic::port vss bottom
 
-schematic::text "column load includes the n-well and deep n-well of the input devices"
+schematic::text "wire loads and well capacitance come from the extracted layout"
 
 # PMOS HALF, INPUT SIDE
 schematic::nmos MNI ap vgn col col {*}$n_input -note "near weak inversion for gm, p-well on col"

@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 220 930 0 0 {name=l178 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 180 960 0 0 {name=l179 sig_type=std_logic lab=vmw}
 C {devices/lab_pin.sym} 220 990 0 0 {name=l180 sig_type=std_logic lab=otail}
 C {devices/lab_pin.sym} 220 960 0 0 {name=l181 sig_type=std_logic lab=vss}
-T {window midpoint in} 230 910 0 0 0.2 0.2 {}
+T {window point in} 230 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 960 0 0 {name=MOB W=40 L=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l182 sig_type=std_logic lab=repm}
 C {devices/lab_pin.sym} 380 960 0 0 {name=l183 sig_type=std_logic lab=repm_sense}

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] .. scripts schematic.tcl]
+source [file join [file dirname [info script]] sizes amp.tcl]
 
 # SIZES
 set p_reference {17 20}
@@ -67,17 +68,17 @@ schematic::nmos MNSINK isink vbs vss vss 40 4 -note "5 uA out of vgp at the dens
 schematic::row
 
 # COLUMN WINDOW
-schematic::pmos MPDW xw vtop vdd vdd 12.3 2.7 -note "P mirror diode replica"
-schematic::pmos MPCW vtop vcpi xw vdd 39 1 -note "with its cascode"
+schematic::pmos MPDW xw vtop vdd vdd {*}$p_unit -note "P mirror diode replica"
+schematic::pmos MPCW vtop vcpi xw vdd {*}$p_cascode -note "with its cascode"
 schematic::res RWP vtop vmw vss 1 200 -note "window point a little above the middle, for vgp"
 schematic::res RWN vmw vbot vss 1 250 -note "with RWP about 5 uA at 3.0 V"
-schematic::nmos MNCW vbot vcni xwn vss 18 1 -note "N mirror diode replica with its cascode"
-schematic::nmos MNDW xwn vbot vss vss 5.4 2.8 -note "N mirror diode replica"
+schematic::nmos MNCW vbot vcni xwn vss {*}$n_cascode -note "N mirror diode replica with its cascode"
+schematic::nmos MNDW xwn vbot vss vss {*}$n_unit -note "N mirror diode replica"
 schematic::row
 
 # WINDOW FOLLOWER
 schematic::nmos MOT otail vbn vss vss 40 4 -note "20 uA tail, fast against the gate-line capacitors"
-schematic::nmos MOA oa vmw otail vss 40 2 -note "window midpoint in"
+schematic::nmos MOA oa vmw otail vss 40 2 -note "window point in"
 schematic::nmos MOB repm repm_sense otail vss 40 2 -note "replica common node, sensed at the amplifier"
 schematic::pmos MOLA oa oa vdd vdd 16 4 -note "mirror load"
 schematic::pmos MOLB repm oa vdd vdd 16 4 -note "mirror load"
