@@ -8,26 +8,26 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIG := signoff/channel.toml
 AMP_CONFIG := signoff/amp.toml
 
-.PHONY: all netlist schematics check-schematics logic test test-measure signoff channel clean
+.PHONY: all netlist schematic-png logic test test-measure signoff channel clean
 
 all: netlist logic layout
 
 # SCHEMATICS
-# Cells with a table xschem/CELL.tcl are typed out from it; the others are drawn by hand.
-TABLES := $(wildcard xschem/*.tcl)
+# xschem prints SVG without a display, and ImageMagick turns it into a small PNG.
+SHEET_PNG := $(BUILD)/schematic-png
 
-schematics:
-	for table in $(TABLES); do tclsh $$table xschem || exit 1; done
+schematic-png: doc/amp_schematic.png
 
-check-schematics:
-	@mkdir -p $(BUILD)/schematics
-	@for table in $(TABLES); do \
-	  cell=$$(basename $$table .tcl); \
-	  tclsh $$table $(BUILD)/schematics && \
-	  cmp -s $(BUILD)/schematics/$$cell.sch xschem/$$cell.sch && \
-	  cmp -s $(BUILD)/schematics/$$cell.sym xschem/$$cell.sym || \
-	  { echo "xschem/$$cell.sch or .sym differs from its table xschem/$$cell.tcl"; exit 1; }; \
-	done; echo "schematics: every typed-out schematic equals its table"
+doc/amp_schematic.png: xschem/amp.sch xschem/xschemrc
+	@mkdir -p $(SHEET_PNG) $(BUILD)/home/.xschem
+	@rm -f $(SHEET_PNG)/amp.svg
+	HOME=$(abspath $(BUILD)/home) xschem -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem print svg $(abspath $(SHEET_PNG))/amp.svg 1400 1260 -640 -800 1000 680' \
+	  $< >$(SHEET_PNG)/amp.log 2>&1
+	@test -s $(SHEET_PNG)/amp.svg || { echo "xschem wrote no SVG of amp"; exit 1; }
+	magick $(SHEET_PNG)/amp.svg -background white -flatten -colors 64 \
+	  -set comment 'made by make schematic-png from xschem/amp.sch' $@
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -65,7 +65,7 @@ layout-png: layout
 	  view.save_image(sys.argv[2], 400, 1150)' $(BUILD)/layout/amp.gds doc/amp_layout.png
 
 # TESTS AND SIGN-OFF
-test: check-schematics test-measure signoff
+test: test-measure signoff
 
 test-measure:
 	tclsh tests/all.tcl

@@ -4,35 +4,39 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/level_down.tcl, edit the table there} 0 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MAP W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vlogic}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vlogic}
-T {thick oxide for a 3.6 V gate} 30 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 0 0 0 {name=MAN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {thick oxide for a 3.6 V gate} 290 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MBP W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=vlogic}
-C {devices/lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 540 30 0 0 {name=l11 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vlogic}
-T {second stage keeps cmp true} 550 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MBN W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {second stage keeps cmp true} 810 -50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 0 0 0 {name=CWMID m=1 value=1f}
-C {devices/lab_pin.sym} 1040 -30 0 0 {name=l17 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 1040 30 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {devices/iopin.sym} -400 -180 0 0 {name=p1 lab=in}
-C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=vlogic}
-C {devices/iopin.sym} -400 -120 0 0 {name=p4 lab=vss}
+C {devices/iopin.sym} -120 0 0 1 {name=p1 lab=in}
+C {devices/iopin.sym} 420 0 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -120 -140 0 1 {name=p3 lab=vlogic}
+C {devices/iopin.sym} -120 140 0 1 {name=p4 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -60 0 0 {name=MAP W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+T {thick oxide for a 3.6 V gate} -60 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 60 0 0 {name=MAN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -60 0 0 {name=MBP W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+T {second stage keeps cmp true} 200 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=MBN W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/capa.sym} 120 50 0 0 {name=CWMID m=1 value=1f}
+T {wire load} 130 100 0 0 0.2 0.2 {}
+N -120 -140 360 -140 {lab=vlogic}
+N -120 140 360 140 {lab=vss}
+N 20 -90 20 -140 {lab=vlogic}
+N 20 -60 40 -60 {lab=vlogic}
+N 40 -60 40 -140 {lab=vlogic}
+N 20 90 20 140 {lab=vss}
+N 20 60 40 60 {lab=vss}
+N 40 60 40 140 {lab=vss}
+N -20 -60 -20 60 {lab=in}
+N -120 0 -20 0 {lab=in}
+N 20 -30 20 30 {lab=mid}
+N 20 0 220 0 {lab=mid}
+N 120 0 120 20 {lab=mid}
+N 120 80 120 140 {lab=vss}
+N 220 -60 220 60 {lab=mid}
+N 260 -90 260 -140 {lab=vlogic}
+N 260 -60 280 -60 {lab=vlogic}
+N 280 -60 280 -140 {lab=vlogic}
+N 260 90 260 140 {lab=vss}
+N 260 60 280 60 {lab=vss}
+N 280 60 280 140 {lab=vss}
+N 260 -30 260 30 {lab=out}
+N 260 0 420 0 {lab=out}
+C {devices/lab_wire.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=mid}

@@ -48,7 +48,7 @@ Two commands from the project's root:
 
 ```
 make channel    # the main job: the whole channel at typical, printing its figures
-make test       # the tests: schematic tables, measurement tests, then the whole sign-off
+make test       # the tests: measurement tests, then the whole sign-off
 ```
 
 `make test` needs the sign-off tool `signoff` on the path. It draws the amplifier, then runs `signoff run signoff/amp.toml` (DRC, LVS, extraction and the drawn amplifier's bandwidth at five corners) and `signoff run signoff/channel.toml` (every bench at tt, ss_hot, ss_cold, ff_cold and sf_cold, and the 30-sample mismatch runs, on the extracted amplifier). The last line of each run is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make test`.
@@ -61,9 +61,8 @@ The flow needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic
 
 | view | where |
 |---|---|
-| leaf cells (xschem schematic and symbol) | `xschem/CELL.sch`, `xschem/CELL.sym` |
+| leaf cells (xschem schematic and symbol) | `xschem/CELL.sch`, `xschem/CELL.sym`, drawn; picture of the amplifier in `doc/amp_schematic.png` (`make schematic-png`) |
 | amplifier layout, one Magic Tcl script | `layout/amp.tcl`, run by `make layout` into `build/layout/`; picture in `doc/amp_layout.png` (`make layout-png`) |
-| device tables that type out the schematics | `xschem/CELL.tcl`, run by `make schematics` through `scripts/schematic.tcl`; `pixel.sch` is drawn by hand |
 | channel top, hand-written SPICE | `spice/channel.spice` |
 | calibration logic | `rtl/trim_sar.sv` |
 | testbenches | `benches/*.sp` |
@@ -73,7 +72,7 @@ The flow needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic
 | sign-off configurations and pending list | `signoff/channel.toml`, `signoff/amp.toml`, `signoff/pending` |
 | design review and design notes | `doc/design_review.rst`, `doc/notes/` |
 
-Do not edit a typed-out `.sch` by hand. Edit its table and run `make schematics`, because `make test` fails when a committed schematic differs from its table.
+Each 8-unit array is one bus instance, for example `MPU[1..8]`, which xschem netlists as eight instances `XMPU1` to `XMPU8`, so every unit keeps its own mismatch draw.
 
 ## Ports
 

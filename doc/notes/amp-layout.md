@@ -48,7 +48,7 @@ The bench shows no peaking at any corner. The first units' figures were taken wi
 
 ## Wire loads
 
-The first LVS runs failed because the amplifier's schematic still held its estimated wire loads, which LVS refuses as elements that can't be drawn. A drawn block loses its estimates, so the wire-load section of `xschem/amp.tcl` went, and the channel takes the amplifier's wiring from its extraction.
+The first LVS runs failed because the amplifier's schematic still held its estimated wire loads, which LVS refuses as elements that can't be drawn. A drawn block loses its estimates, so the wire loads went from the amplifier's schematic (then a device table), and the channel takes the amplifier's wiring from its extraction.
 
 ## Failures met while drawing
 

@@ -14,6 +14,6 @@ The linearity row, which this budget was meant to protect, is met at every corne
 |---|---|---|---|
 | 1 | first cut, 13/1 and 6/1 cascodes from plain diodes | P cascode 136 mV and N cascode 78 mV out of saturation at ss_hot, linearity 0.655 % | `signoff sim signoff/channel.toml dc --corner ss_hot` on the first cut |
 | 2 | 39/1 and 18/1 cascodes, gate lines that track the unit's Vdsat at 4 times its density | 0.675 MOhm at ss_hot (tt 4.19, ss_cold 3.04, ff_cold 4.65, sf_cold 2.59) on the extracted amplifier | `signoff sim signoff/channel.toml dc --corner X` |
-| 3 | 60/1 and 28/1 cascodes, same bias | 0.76 MOhm at -5 uA and 1.00 MOhm at +5 uA at ss_hot on the schematic, and the bandwidth fell from 7.47 to 7.03 MHz | a variant of the amp table, run once outside CI |
+| 3 | 60/1 and 28/1 cascodes, same bias | 0.76 MOhm at -5 uA and 1.00 MOhm at +5 uA at ss_hot on the schematic, and the bandwidth fell from 7.47 to 7.03 MHz | a variant of the amp schematic, run once outside CI |
 
 We kept attempt 2. Attempt 3 bought 10 to 25 % of resistance for 6 % of bandwidth, and the bandwidth row has less margin than the resistance budget has meaning.

@@ -2,7 +2,7 @@
 
 The offset before trim is set by the ratio error of each 8:1 mirror, and the single diode unit dominates it. The first cut's units (P 11/2.4, N 4.8/2.5) gave 1.33 uA sigma over the 30 samples, and by the normal tail a 256-column frame then more often than not holds a column outside the DAC's range. Larger units match better but load the gate line, and the extracted amplifier has less bandwidth margin than the schematic suggests.
 
-Runs of the ac and settle benches on the extracted amplifier (`signoff sim signoff/channel.toml ac --corner ss_hot` after `make layout`, on variants of the amp table and layout, run once outside CI):
+Runs of the ac and settle benches on the extracted amplifier (`signoff sim signoff/channel.toml ac --corner ss_hot` after `make layout`, on variants of the amp schematic and layout, run once outside CI):
 
 | units P, N | area factor | RP, RN (squares) | bw at ss_hot, MHz | settling at ss_hot, ns | bw at sf_cold, MHz | settling at sf_cold, ns |
 |---|---|---|---|---|---|---|
