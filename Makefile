@@ -65,7 +65,7 @@ layout-png: layout
 	  view.save_image(sys.argv[2], 400, 1150)' $(BUILD)/layout/amp.gds doc/amp_layout.png
 
 # TESTS AND SIGN-OFF
-test: test-measure signoff
+test: test-measure signoff datasheet-check
 
 test-measure:
 	tclsh tests/all.tcl
@@ -77,6 +77,32 @@ signoff: all
 
 channel: all
 	signoff sim $(CONFIG) channel --corner tt
+
+# DATASHEET
+# Written from the spec folders of the last whole sign-off runs; gnuplot is Debian's gnuplot-nox.
+# The test target writes a copy into build/ to show that the generator runs on a fresh run.
+DATASHEET_OUT ?= doc/datasheet.md
+DATASHEET_PLOTS ?= doc/plots
+
+.PHONY: datasheet datasheet-check
+datasheet:
+	tclsh scripts/datasheet.tcl -out $(DATASHEET_OUT) -plots $(DATASHEET_PLOTS)
+
+datasheet-check: signoff
+	tclsh scripts/datasheet.tcl -out $(BUILD)/datasheet/datasheet.md -plots $(BUILD)/datasheet/plots
+
+# MODEL, LOGIC BENCH AND FLOW
+# The model bench runs its block simulations and calibrations at tt; the
+# logic bench and the flow need no corner.
+.PHONY: model logic-bench flow
+model: all
+	signoff sim $(CONFIG) model --corner tt
+
+logic-bench:
+	tclsh scripts/logic.tcl -work $(BUILD)/logic-bench
+
+flow:
+	tclsh flow/flow.tcl $(BUILD)/flow
 
 # CROSSINGS
 # Run once outside CI, before the corners count as closed.

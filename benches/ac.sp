@@ -37,9 +37,11 @@ ccmp cmp 0 5f
 * CONTROL
 .control
 set num_threads=1
+set wr_singlescale
 save i(vsense) i(vzin) v(col)
 ac dec 40 10k 200meg
 let gain = mag(i(vsense))
+wrdata ac.txt gain
 let low = gain[0]
 let peak = vecmax(gain)/low
 let peaking = 20*log10(peak)

@@ -143,7 +143,8 @@ Second reading
      - serious
      - a configuration of kind analog for the drawn amplifier, with DRC,
        LVS and the dc, ac, settle and startup benches on its extraction
-     - not built yet; listed in ``signoff/pending``
+     - ``signoff run signoff/amp.toml`` (DRC, LVS, extraction, row
+       amp_bandwidth) and every channel bench on the extracted amplifier
    * - R3
      - a start held high until done launches a second calibration during
        the first row read
@@ -151,7 +152,9 @@ Second reading
      - calibration begins only on a rising edge of start, and done stays
        high until the next one
      - ``sar`` at every corner holds start high 2.3 us past done (row
-       sar_restart); the logic bench case is not built yet and is listed
+       sar_restart); the logic bench holds it 68 cycles past done (case
+       start_held, row logic_bench), and the fault sar_level_start must
+       fail that row
 
 Corners, mismatch and the drawn amplifier
 -----------------------------------------
@@ -161,7 +164,7 @@ extracted amplifier unless another run is named. The reading of the work
 that follows the first cut found the same faults as C12 (device probes),
 C4 (the pixel's own drift), C2 (the swing counted with the DAC's range)
 and C5 (sigma against bandwidth), and a model row that a wrong model could
-meet, which comes with the model and is listed.
+meet, which came with the model (M1 below).
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +330,31 @@ one operating-point check.
      - the 2 pF capacitors stay, now on low-impedance lines, and the
        follower runs on 20 uA
      - stretch row noise; doc/notes/column-window.md
+
+Model, logic and flow
+---------------------
+
+The reading of the work that follows the first cut also found a model row
+that a wrong model could meet. The figures come from ``signoff run
+signoff/channel.toml`` on the extracted amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - without mismatch the transistors' code is 30 to 32 at every
+       corner, so a model that always returns 31, or one whose LSB is
+       50 % off, meets plus or minus 1 code
+     - serious
+     - the model bench calibrates the transistors and the model at five
+       row currents from -0.4 to +0.4 uA, whose codes span 3 to 57, and
+       takes the worst difference
+     - row model at every corner (0 codes); the model's LSB 10 % high or
+       low moves its code by 2 or 3 (doc/notes/model.md); the fault
+       level_up_code_swap must fail the row

@@ -39,8 +39,17 @@ The figures come from `signoff run signoff/channel.toml`, in which the amplifier
 | whole channel settling after row changes, ns | 180 | 224 (ss_cold) | 300 | channel, extracted amp with trim_sar in d_cosim |
 | output resistance of amp and DAC at the swing ends, MOhm | 4.19, missed | 0.675 (ss_hot), missed | at least 5 (the plan's budget) | dc, extracted amp |
 | window follower phase margin, degrees | 118 | 114 (ff_cold) | at least 60 | window_loop, extracted amp |
+| model's calibrated code against the transistors', worst of 5 known currents, codes | 0 | 0 | 1 | model: model, against extracted amp with trim_sar in d_cosim |
+| rms column offset over the model's 256-column frame before trim, uA | 0.928 | 1.108 (ff_cold) | printed | model, columns from mismatch samples with extracted amp |
+| rms column offset over the same frame after calibration, uA | 0.157 | 0.188 (ff_cold) | printed | model, as above |
+| failures of the logic bench | 0 | | 0 | logic: RTL and model in Icarus |
+| outputs unknown after reset | 0 | | 0 | logic: RTL in Icarus |
+| route and antenna violations of trim_sar | 0 | | 0 | flow: routed layout |
+| worst setup and hold slack, slow and fast corners, 5 % derate, ns | | 48.36 setup, 0.145 hold (fast) | at least 0 | flow: routed layout, OpenRCX parasitics |
 
-Offset after calibration at the other corners, without mismatch, lies between -0.163 uA (ff_cold) and -0.006 uA (ss_cold) (row offset_corners). Over the 30 samples its mean is -0.112 uA. Most of that lean comes from the bench's reference, whose 100 MOhm source resistance adds about 0.3 % to the 5 uA dark level. At a sigma of 0.726 uA before trim, about 0.0015 % of 256-column frames would hold a column outside the DAC's range of plus and minus 3.94 uA. The amplifier's layout is 60 x 165 um (9,850 um2), so it fits a column pitch of 60 um, and it passes DRC (KLayout's deck and Magic's full rules) and LVS. Every crossing of process, supply, temperature and resistor corner was run once outside CI by `make crossings` (doc/notes/crossings.md). Rows that are not met yet, and every part not built yet, are listed with their figures in `signoff/pending`.
+Offset after calibration at the other corners, without mismatch, lies between -0.163 uA (ff_cold) and -0.006 uA (ss_cold) (row offset_corners). Over the 30 samples its mean is -0.112 uA. Most of that lean comes from the bench's reference, whose 100 MOhm source resistance adds about 0.3 % to the 5 uA dark level. At a sigma of 0.726 uA before trim, about 0.0015 % of 256-column frames would hold a column outside the DAC's range of plus and minus 3.94 uA. The amplifier's layout is 60 x 165 um (9,850 um2), so it fits a column pitch of 60 um, and it passes DRC (KLayout's deck and Magic's full rules) and LVS. Every crossing of process, supply, temperature and resistor corner was run once outside CI by `make crossings` (doc/notes/crossings.md). Rows that are not met yet, and every part not built yet, are listed with their figures in `signoff/pending`. The two frame figures were to be goals of the locked limits, but signoff's goals check can't read a bench's own figures in a configuration of kind models, so they stand in `signoff/pending` with a `tool:` reason and two own rows read them in their place.
+
+The datasheet, `doc/datasheet.md`, is written by `make datasheet` from the spec folders of the last whole sign-off runs, with min, typical and max over the corners and samples and the source of every row.
 
 ## Running
 
@@ -48,14 +57,23 @@ Two commands from the project's root:
 
 ```
 make channel    # the main job: the whole channel at typical, printing its figures
-make test       # the tests: measurement tests, then the whole sign-off
+make test       # the tests: measurement and fit tests, then the whole sign-off
 ```
 
-`make test` needs the sign-off tool `signoff` on the path. It draws the amplifier, then runs `signoff run signoff/amp.toml` (DRC, LVS, extraction and the drawn amplifier's bandwidth at five corners) and `signoff run signoff/channel.toml` (every bench at tt, ss_hot, ss_cold, ff_cold and sf_cold, and the 30-sample mismatch runs, on the extracted amplifier). The last line of each run is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make test`.
+`make test` needs the sign-off tool `signoff` on the path. It draws the amplifier, then runs `signoff run signoff/amp.toml` (DRC, LVS, extraction and the drawn amplifier's bandwidth at five corners) and `signoff run signoff/channel.toml` (every bench at tt, ss_hot, ss_cold, ff_cold and sf_cold, the 30-sample mismatch runs, the model bench at every corner, the logic bench and the flow, and the planted faults, on the extracted amplifier), and writes a copy of the datasheet into `build/datasheet/`. The last line of each run is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make test`.
+
+Other targets:
+
+```
+make model        # the model bench at tt: block runs, transistor and model calibrations, the 256-column frame
+make logic-bench  # the logic bench and the reset test in Icarus
+make flow         # trim_sar through the OpenROAD flow and its timing at the slow and fast corners
+make datasheet    # doc/datasheet.md and its plots, from build/signoff/channel/spec and build/signoff/amp/spec
+```
 
 `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and resistor corner that the specification's ranges allow. It is run once outside CI, and its results are in doc/notes/crossings.md.
 
-The flow needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen and KLayout, tclsh with tcltest, and the sky130A kit under `$PDK_ROOT`.
+The flow needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen and KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh with tcltest and tcllib, gnuplot (Debian's gnuplot-nox) and ImageMagick for the pictures, and the sky130A kit under `$PDK_ROOT`.
 
 ## Views
 
@@ -65,8 +83,12 @@ The flow needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic
 | amplifier layout, one Magic Tcl script | `layout/amp.tcl`, run by `make layout` into `build/layout/`; picture in `doc/amp_layout.png` (`make layout-png`) |
 | channel top, hand-written SPICE | `spice/channel.spice` |
 | calibration logic | `rtl/trim_sar.sv` |
+| real-number model of the channel | `model/channel_model.sv`; its bench `scripts/model.tcl` with decks in `benches/model/`; doc/notes/model.md |
+| logic bench and reset test | `benches/logic/`, run by `scripts/logic.tcl`; doc/notes/logic-bench.md |
+| OpenROAD flow of trim_sar | `flow/flow.tcl`, `flow/config.mk`, `flow/constraint.sdc`; doc/notes/flow.md |
+| datasheet | `doc/datasheet.md`, generated by `scripts/datasheet.tcl` from `doc/datasheet.md.in` |
 | testbenches | `benches/*.sp` |
-| measurements (line fit, settling) | `scripts/measure.tcl`, `scripts/linefit.tcl`, `scripts/settle.tcl` |
+| measurements (line fit, settling, the model's fits) | `scripts/measure.tcl`, `scripts/linefit.tcl`, `scripts/settle.tcl`, `scripts/modelfit.tcl`, tested by `tests/*.test` |
 | device diagnostics, run with `--schematic` | benches `margins`, `cal_devices`, `noise_devices` in `signoff/channel.toml`, which no row reads |
 | crossing runs | `scripts/crossings.tcl`, run by `make crossings` |
 | sign-off configurations and pending list | `signoff/channel.toml`, `signoff/amp.toml`, `signoff/pending` |

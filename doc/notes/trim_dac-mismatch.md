@@ -17,3 +17,7 @@ Schematic, dac bench at tt with 30 mismatch samples (`signoff sim signoff/channe
 | lsb_na | 114.3 | 133.2 | 5.1 |
 
 The INL comes from the two halves having separate references, whose LSBs differ by a few percent, and does not affect the search. Without mismatch dnl_max_lsb is 0.054 to 0.063 over the five corners, always at the step from 31 to 32.
+
+## Samples from operating points
+
+The 30 samples of the dac bench cost about 25 core minutes of the sign-off run, because each one repeats the 33 us transient of the staircase, the start-up and the output steps. The row dac_dnl now reads `benches/dac_steps.sp`, which takes the same staircase from 64 operating points of one DAC and costs about 2 s a sample. Without mismatch at tt both benches give 0.0585 LSB. The samples draw differently, because the dac bench holds four DAC copies and the draws follow the deck's instance order. Over 30 samples at tt (`signoff sim signoff/channel.toml dac_steps --samples 30`) dnl_max_lsb runs from 0.066 to 0.297 LSB (sigma 0.066), step_min_lsb from 0.703 to 0.936 and lsb_na from 111.7 to 133.4, much as the transient samples above. The dac bench still runs at every corner for its output resistance, recovery and start-up rows.
