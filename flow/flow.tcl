@@ -31,10 +31,18 @@ file mkdir $work
 foreach folder {logs objects reports results} {
     file delete -force [file join $work $folder]
 }
-set stages {synth floorplan place cts route finish}
-if {[catch {exec make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$root/flow/config.mk \
-        WORK_HOME=$work {*}$stages >& $work/flow.log}]} {
-    fail "stock flow stopped, see $work/flow.log"
+# A parallel make above this script hands its job server down, and the flow
+# then runs its stages side by side and loses their order. Each stage runs
+# in a make of its own with the inherited flags removed.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+    unset -nocomplain env($name)
+}
+file delete $work/flow.log
+foreach stage {synth floorplan place cts route finish} {
+    if {[catch {exec make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$root/flow/config.mk \
+            WORK_HOME=$work $stage >>& $work/flow.log}]} {
+        fail "stock flow stopped in $stage, see $work/flow.log"
+    }
 }
 set results $work/results/sky130hd/trim_sar/base
 set reports $work/reports/sky130hd/trim_sar/base

@@ -37,3 +37,7 @@ strobe is clk gated by the strobe_enable register, which changes on the falling 
 The setup slack is large because the design runs at 10 MHz and its longest path is half a cycle. Hold is what binds, and the smallest margins are the synchronised reset release and the strobe gate's hold at the fast corner, where the enable register's clock and the gate's clock come from separate branches of the tree.
 
 The figures come from the flow bench (`signoff sim signoff/channel.toml flow --corner tt`), which prints cells, area_um2, violations, setup_slack_ns and hold_slack_ns and stops with a non-zero exit when a report is missing or does not parse. The run takes about one minute. `make flow` runs the same script into build/flow.
+
+## Parallel make
+
+The first clean-clone run of `.ci/run` stopped the flow in floorplan with "No rule to make target 2_1_floorplan.sdc". `make -j 8 test` hands its job server down through MAKEFLAGS, and the flow's make then ran the stages named on its command line side by side. The script now removes the inherited make flags and runs each stage in a make of its own, and `make -j 8 flow` gives the figures above.
