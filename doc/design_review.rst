@@ -105,9 +105,13 @@ First review
    * - DR10
      - a fault on a row with mismatch samples reruns 34 times
      - minor
-     - faults aim at the ``dc`` bench, the logic bench and LVS
-     - the single fault (amp_unit_gate) aims at the gain row; the whole
-       sign-off took 4 min 7 s on 8 cores in a clean clone
+     - faults aim at the ``dc`` bench, the model bench, the logic bench and
+       LVS
+     - faults bias_cascode_diode (gain), level_up_code_swap (model) and
+       sar_level_start (logic_bench) in the channel's configuration, and
+       amp_layout_cascode_drain and amp_unit_gate (LVS) in the amplifier's;
+       ``.ci/run`` took 24 min 37 s on 8 cores in a clean clone, of which
+       the channel's rows 998 s and its fault check 465 s
    * - DR11
      - 10/1 and 20/1 input devices give 6.2 kOhm and a 10 MHz input pole
      - minor

@@ -267,7 +267,7 @@ proc plot_response {spec plots work} {
 set output '$plots/response.png'
 set logscale x
 set grid
-set format x '10^{%T}'
+set format x '10^%T'
 set xlabel 'frequency (Hz)'
 set ylabel 'load over input current, relative to 10 kHz (dB)'
 set yrange \[-12:3\]
