@@ -49,6 +49,13 @@ proc deck::run {deck} {
     if {[catch {exec stdbuf -oL ngspice -b $deck > $log 2> $errors} message]} {
         error "[file tail $deck]: ngspice failed: $message"
     }
+    return [check $deck]
+}
+
+# The output of a finished run, read from its .log and .err beside the deck.
+proc deck::check {deck} {
+    set log [file rootname $deck].log
+    set errors [file rootname $deck].err
     set output {}
     foreach path [list $log $errors] {
         set channel [open $path]

@@ -125,19 +125,7 @@ proc check_run {name} {
     if {$status ne "0"} {
         error "$name.sp: ngspice exited with $status (see $name.err)"
     }
-    set output {}
-    foreach suffix {log err} {
-        set channel [open [file join $folder $name.$suffix]]
-        set text [read $channel]
-        close $channel
-        if {[regexp -line {^(Error|error)\M.*$|Unable to open.*$|mismatched XSPICE.*$} $text line]} {
-            error "$name.sp: $line (see $name.$suffix)"
-        }
-        if {$suffix eq "log"} {
-            set output $text
-        }
-    }
-    return $output
+    return [deck::check [file join $folder $name.sp]]
 }
 
 proc read_file {path} {
