@@ -50,6 +50,7 @@ ccmp cmp 0 5f
 * LATE REFERENCE
 * Here the reference, and with it the first row's dark level, arrives 5 us
 * after the supply ramp has ended, so the bias loop starts from no current.
+* It is read 10 us after the reference, as the other is read 10 us after the ramp.
 iref_late iref_late 0 pwl(0 0 {tlate} 0 {tlate + tedge} {iq})
 rref_late iref_late 0 100meg
 cref_late iref_late 0 1p
@@ -79,13 +80,15 @@ ccmp_late cmp_late 0 5f
 set num_threads=1
 save i(vsense_in) v(col) v(xdut.repm) v(xdut.vgn) v(xdut.vgp)
 + i(vsense_in_late) v(col_late) v(xlate.repm) v(xlate.vgn) v(xlate.vgp)
-tran 10n 20u 0 10n
+tran 10n 25u 0 10n
 
 * REFERENCE WITH THE SUPPLY
 * input-branch current 10 us after the ramp, and the change of it and of
 * the replica loop's nets over the last microsecond
-meas tran iq_end find i(vsense_in) at=20u
-meas tran iq_before find i(vsense_in) at=19u
+* The input branch moves by about 0.08 uA between time steps, so the
+* current is averaged over the last microsecond before each reading.
+meas tran iq_end avg i(vsense_in) from=19u to=20u
+meas tran iq_before avg i(vsense_in) from=18u to=19u
 meas tran col_end find v(col) at=20u
 meas tran col_before find v(col) at=19u
 meas tran repm_end find v(xdut.repm) at=20u
@@ -111,14 +114,14 @@ echo "vgp_with_supply_v = $&vgp_end"
 meas tran iq_start find i(vsense_in_late) at=14.9u
 let iq_start_na = iq_start * 1e9
 echo "iq_before_reference_na = $&iq_start_na"
-meas tran iq_end find i(vsense_in_late) at=20u
-meas tran iq_before find i(vsense_in_late) at=19u
-meas tran col_end find v(col_late) at=20u
-meas tran col_before find v(col_late) at=19u
-meas tran repm_end find v(xlate.repm) at=20u
-meas tran repm_before find v(xlate.repm) at=19u
-meas tran vgn_end find v(xlate.vgn) at=20u
-meas tran vgp_end find v(xlate.vgp) at=20u
+meas tran iq_end avg i(vsense_in_late) from=24u to=25u
+meas tran iq_before avg i(vsense_in_late) from=23u to=24u
+meas tran col_end find v(col_late) at=25u
+meas tran col_before find v(col_late) at=24u
+meas tran repm_end find v(xlate.repm) at=25u
+meas tran repm_before find v(xlate.repm) at=24u
+meas tran vgn_end find v(xlate.vgn) at=25u
+meas tran vgp_end find v(xlate.vgp) at=25u
 let iq = iq_end * 1e6
 let iq_drift = (iq_end - iq_before) * 1e6
 let col_drift = (col_end - col_before) * 1e3

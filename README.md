@@ -47,7 +47,7 @@ The figures come from `signoff run signoff/channel.toml`, in which the amplifier
 | route and antenna violations of trim_sar | 0 | | 0 | flow: routed layout |
 | worst setup and hold slack, slow and fast corners, 5 % derate, ns | | 48.36 setup, 0.145 hold (fast) | at least 0 | flow: routed layout, OpenRCX parasitics |
 
-Offset after calibration at the other corners, without mismatch, lies between -0.163 uA (ff_cold) and -0.006 uA (ss_cold) (row offset_corners). Over the 30 samples its mean is -0.112 uA. Most of that lean comes from the bench's reference, whose 100 MOhm source resistance adds about 0.3 % to the 5 uA dark level. At a sigma of 0.726 uA before trim, about 0.0015 % of 256-column frames would hold a column outside the DAC's range of plus and minus 3.94 uA. The amplifier's layout is 60 x 165 um (9,850 um2), so it fits a column pitch of 60 um, and it passes DRC (KLayout's deck and Magic's full rules) and LVS. Every crossing of process, supply, temperature and resistor corner was run once outside CI by `make crossings` (doc/notes/crossings.md). Rows that are not met yet, and every part not built yet, are listed with their figures in `signoff/pending`. The two frame figures were to be goals of the locked limits, but signoff's goals check can't read a bench's own figures in a configuration of kind models, so they stand in `signoff/pending` with a `tool:` reason and two own rows read them in their place.
+Offset after calibration at the other corners, without mismatch, lies between -0.163 uA (ff_cold) and -0.006 uA (ss_cold) (row offset_corners). Over the 30 samples its mean is -0.112 uA. Most of that lean comes from the bench's reference, whose 100 MOhm source resistance adds about 0.3 % to the 5 uA dark level. At a sigma of 0.726 uA before trim, about 0.0015 % of 256-column frames would hold a column outside the DAC's range of plus and minus 3.94 uA. The amplifier's layout is 60 x 165 um (9,850 um2), so it fits a column pitch of 60 um, and it passes DRC (KLayout's deck and Magic's full rules) and LVS. Every crossing of process, supply, temperature and resistor corner was run once outside CI by `make crossings` (doc/notes/crossings.md). Rows that are not met yet, and every part not built yet, are listed with their figures in `signoff/pending`. The two frame figures are recorded as goals of the locked limits, through the own rows `model_fpn_before` and `model_fpn_after` that read them.
 
 The datasheet, `doc/datasheet.md`, is written by `make datasheet` from the spec folders of the last whole sign-off runs, with min, typical and max over the corners and samples and the source of every row.
 

@@ -49,7 +49,7 @@ From `signoff run signoff/channel.toml`, the amplifier extracted, every other bl
 
 The frame's calibrated codes lie between 3 and 61, so no column of these frames sits outside the DAC's range. The rms before trim is higher than the cal bench's 0.726 uA sigma over 30 samples, because it holds the mean offset as well and is taken over other draws.
 
-The two figures were meant to be goals of the locked limits. The goals check of signoff reads only figures named `spec.ROW` in a configuration of kind models, so it reports that the run measured no `model.fpn_before_ua`. Both goals stand in `signoff/pending` with a `tool:` reason, and own rows `model_fpn_before` (stretch, 1.0 uA) and `model_fpn_after` (0.6 uA) read the same figures.
+Own rows `model_fpn_before` (stretch, 1.0 uA) and `model_fpn_after` (0.6 uA) read the two figures, and the locked goals record those rows (`spec.model_fpn_before` and `spec.model_fpn_after`). A run lists only figures named `spec.ROW`, so a goal that named the model bench's own figure found nothing.
 
 ## Sensitivity to a wrong model
 
