@@ -304,6 +304,63 @@ proc measure::final_for {finals level tolerance} {
     return [lindex $found 0]
 }
 
+# DISTURBANCE
+
+# Largest distance of a quiet output from its value before each step of a
+# stepping input, from after seconds past the edge until the next edge. The
+# value before a step is the mean over the last tail fraction of the
+# previous plateau. Returns a dict with worst and a list of steps, each
+# {edge distance}.
+proc measure::disturbance {times inputs outputs args} {
+    set options [dict merge {after 300e-9 tail 0.1 tolerance_fraction 0.02} $args]
+    dict with options {}
+    set count [llength $times]
+    if {$count < 10 || [llength $inputs] != $count || [llength $outputs] != $count} {
+        error "the disturbance needs equal time, input and output columns of at least 10 samples"
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $times $index] <= [lindex $times [expr {$index - 1}]]} {
+            error "time does not increase at sample $index"
+        }
+    }
+    set span [expr {[tcl::mathfunc::max {*}$inputs] - [tcl::mathfunc::min {*}$inputs]}]
+    if {$span <= 0} {
+        error "the input has no step"
+    }
+    set pieces [plateaus $times $inputs [expr {$tolerance_fraction * $span}]]
+    if {[llength $pieces] < 2} {
+        error "the input has no step"
+    }
+
+    set worst {}
+    set steps {}
+    set before {}
+    foreach piece $pieces {
+        lassign $piece first last
+        set first_time [lindex $times $first]
+        set last_time [lindex $times $last]
+        if {$before ne ""} {
+            set edge_time [lindex $times [expr {$edge_from - 1}]]
+            if {$last_time < $edge_time + $after} {
+                error [format "the plateau after the step at %.4g s ends before %.4g s" $edge_time $after]
+            }
+            set distance 0.0
+            for {set index $edge_from} {$index <= $last} {incr index} {
+                if {[lindex $times $index] < $edge_time + $after} continue
+                set distance [expr {max($distance, abs([lindex $outputs $index] - $before))}]
+            }
+            lappend steps [list $edge_time $distance]
+            if {$worst eq "" || $distance > $worst} {
+                set worst $distance
+            }
+        }
+        set before [lindex [window_mean $times $outputs $first $last $last_time \
+            [expr {$tail * ($last_time - $first_time)}]] 0]
+        set edge_from [expr {$last + 1}]
+    }
+    return [dict create worst $worst steps $steps]
+}
+
 # FIGURES
 
 # Reads the "name = number" lines that a deck prints. Each name asked for

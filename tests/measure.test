@@ -306,6 +306,73 @@ test figures-nan "a figure of nan fails" -body {
     measure::figures "code_final = nan" {code_final}
 } -returnCodes error -match glob -result {*not a number*}
 
+# DISTURBANCE
+# A quiet output beside an input that steps at 1 us and 3 us: after each
+# step the output jumps by the given height and decays with a 100 ns time
+# constant, so 300 ns after the edge it is exp(-3) of the height away.
+proc quiet_case {first second} {
+    set times {}
+    set inputs {}
+    set outputs {}
+    for {set k 0} {$k <= 5000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        lappend times $t
+        if {$t <= 1e-6} {
+            lappend inputs 0.0
+            lappend outputs 1e-6
+        } elseif {$t <= 3e-6} {
+            lappend inputs 5e-6
+            lappend outputs [expr {1e-6 + $first * exp(-($t - 1e-6) / 100e-9)}]
+        } else {
+            lappend inputs -5e-6
+            lappend outputs [expr {1e-6 + $second * exp(-($t - 3e-6) / 100e-9)}]
+        }
+    }
+    return [list $times $inputs $outputs]
+}
+
+# The reading starts at the last sample before the edge, so within one sample
+# of the exact figure.
+proc near {value expected} {
+    expr {abs($value - $expected) <= 0.02 * abs($expected)}
+}
+
+test disturbance-known "300 ns after a 100 nA kick that decays in 100 ns, 4.98 nA remain" -body {
+    lassign [quiet_case 100e-9 0.0] times inputs outputs
+    near [dict get [measure::disturbance $times $inputs $outputs] worst] 4.98e-9
+} -result 1
+
+test disturbance-later "a reading 150 ns after the edge sees the larger remainder" -body {
+    lassign [quiet_case 100e-9 0.0] times inputs outputs
+    near [dict get [measure::disturbance $times $inputs $outputs after 150e-9] worst] 22.3e-9
+} -result 1
+
+foreach {order first second} {larger-first 200e-9 -100e-9 larger-last -100e-9 200e-9} {
+    test disturbance-$order "the worst of two steps is the larger distance, $order" -body {
+        lassign [quiet_case $first $second] times inputs outputs
+        near [dict get [measure::disturbance $times $inputs $outputs] worst] 9.96e-9
+    } -result 1
+}
+
+test disturbance-sign "a kick downwards counts by its size" -body {
+    lassign [quiet_case -100e-9 0.0] times inputs outputs
+    near [dict get [measure::disturbance $times $inputs $outputs] worst] 4.98e-9
+} -result 1
+
+test disturbance-no-step "an input without a step fails" -body {
+    measure::disturbance {0 1 2 3 4 5 6 7 8 9 10} {0 0 0 0 0 0 0 0 0 0 0} {1 1 1 1 1 1 1 1 1 1 1}
+} -returnCodes error -match glob -result {*no step*}
+
+test disturbance-short "a plateau that ends before the reading fails" -body {
+    lassign [quiet_case 100e-9 0.0] times inputs outputs
+    measure::disturbance $times $inputs $outputs after 2.5e-6
+} -returnCodes error -match glob -result {*ends before*}
+
+test disturbance-ragged "columns of unequal length fail" -body {
+    lassign [quiet_case 100e-9 0.0] times inputs outputs
+    measure::disturbance $times $inputs [lrange $outputs 1 end]
+} -returnCodes error -match glob -result {*equal time*}
+
 # INPUT FILES
 test read-missing "a missing file fails" -body {
     measure::read_columns [case no_such_file.txt]
