@@ -104,6 +104,13 @@ logic-bench:
 flow:
 	tclsh flow/flow.tcl $(BUILD)/flow
 
+# WHOLE BANK
+# One bank with 64 whole columns, 63 stepping and the last one quiet, at tt.
+# Run once outside CI; its result is in doc/notes/array.md.
+.PHONY: bank64
+bank64: all
+	signoff sim $(CONFIG) bank64 --corner tt
+
 # CROSSINGS
 # Run once outside CI, before the corners count as closed.
 .PHONY: crossings

@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] options.tcl]
 
-set option [options::parse $argv {columns {16 32 48 64} quiet 64 standins {8 24 40 56}
-    standin_count 15 plateau 2e-6 after 300e-9 step 5e-6 prefix {}}]
+set option [options::parse $argv {columns {16 32 48 64} quiet 64 standins 32
+    standin_count 60 plateau 1e-6 after 300e-9 step 5e-6 whole 0}]
 set root [pwd]
 set folder $env(SIGNOFF_DIR)
 
@@ -28,7 +28,10 @@ set rail_ports {vdd vddi vss vlogic}
 # A stand-in for n columns is the column's own netlist with every kit
 # device, capacitor and resistor n times in parallel (m = n on kit devices),
 # so it loads each rail and shared line as n columns would and steps with
-# them. The cells of the stand-in carry the suffix _xN.
+# them. The cells of the stand-in carry the suffix _xN. The 60 columns that
+# the four whole ones leave are spread evenly along the bank, and their
+# stand-in sits at their mean position, 32, which gives the same drop at the
+# far end of a rail as the spread load.
 proc joined_lines {text} {
     regsub -all {\n\+} $text { } text
     return [split $text \n]
@@ -139,6 +142,13 @@ if {[catch {
     set count [dict get $option standin_count]
     set standins [dict get $option standins]
     set columns [dict get $option columns]
+    if {[dict get $option whole]} {
+        set columns {}
+        for {set k 1} {$k <= 64} {incr k} {
+            lappend columns $k
+        }
+        set standins {}
+    }
     set quiet [dict get $option quiet]
     set plateau [dict get $option plateau]
     set step [dict get $option step]
@@ -342,7 +352,7 @@ if {[catch {
         lappend control "alter @iin_standin_$position\[dc\] = 0"
     }
     set stop [expr {1e-6 + 6 * $plateau}]
-    lappend control "tran 1n $stop 0 1n"
+    lappend control "tran 1n $stop 0 2n"
     set columns_out {}
     foreach position $columns {
         lappend columns_out i(vin_col$position) i(vsense_col$position)
@@ -414,6 +424,5 @@ if {[catch {
     puts stderr "array: $message"
     exit 1
 }
-set prefix [dict get $option prefix]
-puts [format "%ssettle_ns = %.4g" $prefix [expr {$worst_settle * 1e9}]]
-puts [format "%sstatic_na = %.4g" $prefix [expr {[dict get $disturbance worst] * 1e9}]]
+puts [format "settle_ns = %.4g" [expr {$worst_settle * 1e9}]]
+puts [format "static_na = %.4g" [expr {[dict get $disturbance worst] * 1e9}]]
