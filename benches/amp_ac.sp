@@ -1,4 +1,4 @@
-* amp alone: current gain bandwidth into its load, with bias, dark source and trim DAC
+* amp alone: current gain bandwidth into its load, with bank, column bias, dark source and trim DAC
 
 * OPTIONS
 .option gmin=1e-15
@@ -43,11 +43,17 @@ iin 0 colfar dc 0 ac 1
 rpix colfar 0 100meg
 
 * NEIGHBOURS
-.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/bank.spice
+.include $ROOT/build/netlist/column_bias.spice
 .include $ROOT/build/netlist/dark_source.spice
 .include $ROOT/build/netlist/trim_dac.spice
 .include $ROOT/build/netlist/rload.spice
-xbias iref vbp vbpc vgn vgp repm repm vcp vcn vcpi vcni idac icmp vdd 0 bias
+xbank iref ibias
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbpc repm
++ repm vdd 0 bank
+xbias ibias vbpc vbp vgn vgp repm vcp vcn vcpi vcni idac icmp vdd 0 column_bias
 xdark col calh calhb vbp vbpc vdd 0 dark_source
 xdac out d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 idac vdd 0 trim_dac
 xload out vload 0 rload

@@ -39,15 +39,15 @@ ccmp cmp 0 5f
 .control
 set num_threads=1
 set wr_singlescale
-save i(vsense) v(out) v(col) v(xdut.vgn) v(xdut.vgp) v(xdut.repm) v(vmidsrc) v(vlogic)
+save i(vsense) v(out) v(col) v(xdut.xcolumn.vgn) v(xdut.xcolumn.vgp) v(xdut.repm) v(vmidsrc) v(vlogic)
 
 * OPERATING POINT AT ZERO AND FULL-SCALE INPUT
 op
 let level = v(vlogic)
 set logic_level = "$&level"
 let vcol = v(col)
-let vgn = v(xdut.vgn)
-let vgp = v(xdut.vgp)
+let vgn = v(xdut.xcolumn.vgn)
+let vgp = v(xdut.xcolumn.vgp)
 let repm = v(xdut.repm)
 echo "vcol = $&vcol"
 echo "vg_n_in = $&vgn"

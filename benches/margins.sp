@@ -54,17 +54,17 @@ foreach input -5e-6 0 5e-6
   end
 
   let vcol = v(col)
-  let vgn = v(xdut.vgn)
-  let vgp = v(xdut.vgp)
+  let vgn = v(xdut.xcolumn.vgn)
+  let vgp = v(xdut.xcolumn.vgp)
   echo "vcol$suffix = $&vcol"
   echo "vg_n_in$suffix = $&vgn"
   echo "vg_p_in$suffix = $&vgp"
 
   * diode against unit in each mirror
-  let vdp = abs(@m.xdut.xamp.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vds])
-  let vup = abs(@m.xdut.xamp.xmpu1.msky130_fd_pr__pfet_g5v0d10v5[vds])
-  let vdn = @m.xdut.xamp.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vds]
-  let vun = @m.xdut.xamp.xmnu1.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let vdp = abs(@m.xdut.xcolumn.xamp.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vds])
+  let vup = abs(@m.xdut.xcolumn.xamp.xmpu1.msky130_fd_pr__pfet_g5v0d10v5[vds])
+  let vdn = @m.xdut.xcolumn.xamp.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let vun = @m.xdut.xcolumn.xamp.xmnu1.msky130_fd_pr__nfet_g5v0d10v5[vds]
   let gap_p = (vdp - vup) * 1000
   let gap_n = (vdn - vun) * 1000
   echo "vds_diode_p$suffix = $&vdp"
@@ -78,7 +78,7 @@ foreach input -5e-6 0 5e-6
   let worst_n = 10
   set worst_n_device = none
   foreach device $nmos_devices
-    let margin = @m.xdut.xamp.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xamp.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let margin = @m.xdut.xcolumn.xamp.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xcolumn.xamp.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     if margin < worst_n
       let worst_n = margin
       set worst_n_device = $device
@@ -87,7 +87,7 @@ foreach input -5e-6 0 5e-6
   let worst_p = 10
   set worst_p_device = none
   foreach device $pmos_devices
-    let margin = abs(@m.xdut.xamp.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xamp.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let margin = abs(@m.xdut.xcolumn.xamp.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcolumn.xamp.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
     if margin < worst_p
       let worst_p = margin
       set worst_p_device = $device

@@ -78,8 +78,8 @@ ccmp_late cmp_late 0 5f
 * CONTROL
 .control
 set num_threads=1
-save i(vsense_in) v(col) v(xdut.repm) v(xdut.vgn) v(xdut.vgp)
-+ i(vsense_in_late) v(col_late) v(xlate.repm) v(xlate.vgn) v(xlate.vgp)
+save i(vsense_in) v(col) v(xdut.repm) v(xdut.xcolumn.vgn) v(xdut.xcolumn.vgp)
++ i(vsense_in_late) v(col_late) v(xlate.repm) v(xlate.xcolumn.vgn) v(xlate.xcolumn.vgp)
 tran 10n 25u 0 10n
 
 * REFERENCE WITH THE SUPPLY
@@ -93,8 +93,8 @@ meas tran col_end find v(col) at=20u
 meas tran col_before find v(col) at=19u
 meas tran repm_end find v(xdut.repm) at=20u
 meas tran repm_before find v(xdut.repm) at=19u
-meas tran vgn_end find v(xdut.vgn) at=20u
-meas tran vgp_end find v(xdut.vgp) at=20u
+meas tran vgn_end find v(xdut.xcolumn.vgn) at=20u
+meas tran vgp_end find v(xdut.xcolumn.vgp) at=20u
 let iq = iq_end * 1e6
 let iq_drift = (iq_end - iq_before) * 1e6
 let col_drift = (col_end - col_before) * 1e3
@@ -120,8 +120,8 @@ meas tran col_end find v(col_late) at=25u
 meas tran col_before find v(col_late) at=24u
 meas tran repm_end find v(xlate.repm) at=25u
 meas tran repm_before find v(xlate.repm) at=24u
-meas tran vgn_end find v(xlate.vgn) at=25u
-meas tran vgp_end find v(xlate.vgp) at=25u
+meas tran vgn_end find v(xlate.xcolumn.vgn) at=25u
+meas tran vgp_end find v(xlate.xcolumn.vgp) at=25u
 let iq = iq_end * 1e6
 let iq_drift = (iq_end - iq_before) * 1e6
 let col_drift = (col_end - col_before) * 1e3

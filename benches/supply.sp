@@ -1,4 +1,4 @@
-* supply current in read mode at zero input
+* supply current in read mode at zero input, bank and column apart
 
 * OPTIONS
 .option gmin=1e-15
@@ -26,25 +26,58 @@ iin pixel 0 0
 rpix pixel 0 100meg
 
 * DUT
-.include $ROOT/spice/channel.spice
-xdut col out vmid_channel iref code5 code4 code3 code2 code1 code0 cal strobe cmp
-+ vdd vddi vlogic 0 channel
+* The channel top's bank and column, each rail sensed apart. The bank's other 63
+* outputs are tied to vdd as in the channel, so the bank draws its full current.
+.include $ROOT/spice/column.spice
+xbank iref ibias
++ vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied
++ vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied
++ vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied
++ vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied
++ vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied
++ vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied
++ vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vdd_tied vbpc
++ repm repm vdd_bank 0 bank
+xcolumn col out vmid_channel ibias_column vbpc repm code5 code4 code3 code2 code1 code0 cal
++ strobe cmp vdd_column vddi vlogic 0 column
+vsense_bank vdd vdd_bank 0
+vsense_tied vdd vdd_tied 0
+vsense_column vdd vdd_column 0
 * the amplifier's input branch has its own supply pin, sensed here
 vsense_in vdd vddi 0
+* the column's P diode current, pulled by the bank's first output
+vsense_ibias ibias_column ibias 0
 vsense vmid_channel vmid 0
 ccmp cmp 0 5f
+cwibias ibias 0 10f
+cwvbpc vbpc 0 10f
+cwrepm repm 0 10f
 
 * CONTROL
 .control
 set num_threads=1
-save i(vdd) i(vpixel)
+save i(vdd) i(vpixel) i(vsense_bank) i(vsense_tied) i(vsense_column) i(vsense_in) i(vsense_ibias)
 tran 1n 3u 0 2n
 meas tran ivdd avg i(vdd) from=2u to=3u
 meas tran ipixel avg i(vpixel) from=2u to=3u
-* the current that the pixel draws is excluded
+meas tran ibank avg i(vsense_bank) from=2u to=3u
+meas tran itied avg i(vsense_tied) from=2u to=3u
+meas tran icolumn avg i(vsense_column) from=2u to=3u
+meas tran iinput avg i(vsense_in) from=2u to=3u
+meas tran ibias avg i(vsense_ibias) from=2u to=3u
+* The pixel's current is excluded. The bank's outputs count in the bank, also
+* the one that the column's P diode carries.
 let idd = (abs(ivdd) - ipixel)*1e6
 let pixel = ipixel*1e6
+let bank = (ibank + itied + ibias)*1e6
+let column = (icolumn + iinput - ibias - ipixel)*1e6
+let share = column + bank/64
+let output = ibias*1e6
 echo "pixel_ua = $&pixel"
 echo "idd_ua = $&idd"
+echo "bank_ua = $&bank"
+echo "column_ua = $&column"
+echo "column_share_ua = $&share"
+echo "bank_output_ua = $&output"
 .endc
 .end

@@ -1,63 +1,24 @@
-* orrery-column channel top
+* orrery-column channel top, one column on a bank of its own
+* The bank's other 63 outputs are tied to vdd, so the bank draws what it draws with
+* 64 columns.
+.include column.spice
 .subckt channel col out vmid iref code5 code4 code3 code2 code1 code0 cal strobe cmp
 + vdd vddi vlogic vss
 
-* BIAS
-xbias iref vbp vbpc vgn vgp repm repm vcp vcn vcpi vcni idac icmp vdd vss bias
+* BANK
+xbank iref ibias
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbpc repm
++ repm vdd vss bank
 
-* DARK LEVEL
-xdark col calh calhb vbp vbpc vdd vss dark_source
-
-* AMPLIFIER
-xamp col out vgn vgp repm vcp vcn vcpi vcni vddi vdd vss amp
-
-* TRIM
-xdac out d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 idac vdd vss trim_dac
-xup5 code5 d5 db5 vlogic vdd vss level_up
-xup4 code4 d4 db4 vlogic vdd vss level_up
-xup3 code3 d3 db3 vlogic vdd vss level_up
-xup2 code2 d2 db2 vlogic vdd vss level_up
-xup1 code1 d1 db1 vlogic vdd vss level_up
-xup0 code0 d0 db0 vlogic vdd vss level_up
-
-* LOAD
-xload out vmid vss rload
-
-* COMPARATOR
-xupcal cal calh calhb vlogic vdd vss level_up
-xupstrobe strobe strobeh strobehb vlogic vdd vss level_up
-xcmp out vmid strobeh calh decision vdd icmp vss comparator
-xdown decision cmp vlogic vss level_down
+* COLUMN
+xcolumn col out vmid ibias vbpc repm code5 code4 code3 code2 code1 code0 cal strobe cmp
++ vdd vddi vlogic vss column
 
 * WIRE LOAD
-* estimates for the routing between blocks, about 1 fF per 10 um
-cwout out vss 20f
-cwcol col vss 10f
-cwvgn vgn vss 5f
-cwvgp vgp vss 5f
-cwrepm repm vss 5f
-cwvcp vcp vss 5f
-cwvcn vcn vss 5f
-cwvcpi vcpi vss 5f
-cwvcni vcni vss 5f
-cwvbp vbp vss 5f
-cwvbpc vbpc vss 5f
-cwidac idac vss 5f
-cwicmp icmp vss 10f
-cwcalh calh vss 10f
-cwcalhb calhb vss 5f
-cwstrobe strobeh vss 10f
-cwdecision decision vss 3f
-cwd5 d5 vss 3f
-cwd4 d4 vss 3f
-cwd3 d3 vss 3f
-cwd2 d2 vss 3f
-cwd1 d1 vss 3f
-cwd0 d0 vss 3f
-cwdb5 db5 vss 3f
-cwdb4 db4 vss 3f
-cwdb3 db3 vss 3f
-cwdb2 db2 vss 3f
-cwdb1 db1 vss 3f
-cwdb0 db0 vss 3f
+* bank to column
+cwibias ibias vss 10f
+cwvbpc vbpc vss 10f
+cwrepm repm vss 10f
 .ends channel

@@ -49,7 +49,13 @@ rdb0 db0_source db0 1k
 * DUT
 * The blocks are wired as in the channel, except that the dark source and
 * the DAC reach their nodes through senses.
-xbias iref vbp vbpc vgn vgp repm repm vcp vcn vcpi vcni idac icmp vdd 0 bias
+* The bank's other 63 outputs are tied to vdd, as in the channel top.
+xbank iref ibias
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbpc repm
++ repm vdd 0 bank
+xbias ibias vbpc vbp vgn vgp repm vcp vcn vcpi vcni idac icmp vdd 0 column_bias
 xdark dark calh calhb vbp vbpc vdd 0 dark_source
 vsense_dark dark col 0
 xamp col out vgn vgp repm vcp vcn vcpi vcni vddi vdd 0 amp
