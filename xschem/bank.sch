@@ -265,7 +265,7 @@ N 2620 -430 2620 -410 {lab=xrd}
 C {devices/lab_pin.sym} 2620 -410 0 1 {name=l100 sig_type=std_logic lab=xrd}
 N 2620 -460 2640 -460 {lab=vdd}
 C {devices/lab_pin.sym} 2640 -460 0 0 {name=l101 sig_type=std_logic lab=vdd}
-T {stack of two, about 0.2 uA into CRD, so the bypass opens about 8 us after the reference is up} 2650 -480 0 0 0.16 0.16 {}
+T {stack of two, about 0.15 uA into CRD, so the bypass opens 10 to 30 us after the reference is up} 2650 -480 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -340 0 0 {name=MPRD2 W=0.5 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 2620 -370 2620 -390 {lab=xrd}
 C {devices/lab_pin.sym} 2620 -390 0 1 {name=l102 sig_type=std_logic lab=xrd}
@@ -275,12 +275,12 @@ N 2620 -310 2620 -290 {lab=ready}
 C {devices/lab_pin.sym} 2620 -290 0 1 {name=l104 sig_type=std_logic lab=ready}
 N 2620 -340 2640 -340 {lab=vdd}
 C {devices/lab_pin.sym} 2640 -340 0 0 {name=l105 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 400 0 0 {name=CRD model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 400 0 0 {name=CRD model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 N 2600 370 2600 350 {lab=ready}
 C {devices/lab_pin.sym} 2600 350 0 1 {name=l106 sig_type=std_logic lab=ready}
 N 2600 430 2600 450 {lab=vss}
 C {devices/lab_pin.sym} 2600 450 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {1 pF, MIM so that the delay holds at low voltage} 2650 380 0 0 0.16 0.16 {}
+T {2 pF, MIM so that the delay holds at low voltage} 2650 380 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -460 0 0 {name=MPIV W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 2820 -490 2820 -510 {lab=vdd}
 C {devices/lab_pin.sym} 2820 -510 0 1 {name=l108 sig_type=std_logic lab=vdd}

@@ -7,9 +7,9 @@ orrery-column is a current-mode column readout channel for a 3.3 V automotive ca
               |     |                                      |                 |
  pd model -> [pixel] x3 --+-- column line 2 pF --+--> [amp] x8 --out--+--[rload 20k]--+
                           |                      |   class AB         |                |
-       iref -> [bias] -> [dark_source] 5 uA      |                    +--[trim_dac]    |
-                 |                               |                    |   ^ 6 x level_up
-                 +--> amp replica, dac unit      |                    +--[comparator]--+
+iref -> [bank] -> [column_bias] -> [dark_source] |                    +--[trim_dac]    |
+                     |                           |                    |   ^ 6 x level_up
+                     +--> amp replica, dac unit  |                    +--[comparator]--+
                                                  |                        ^ strobe   | q
                                                  |                   level_up    level_down
                                                  |                        \         /
@@ -120,7 +120,8 @@ trim_sar adds `clk` (10 MHz), `rst_n`, `start` and `done`. A calibration begins 
 | cell | function |
 |---|---|
 | pixel | reset, transconductor and row select; 0 to 10 uA into the column |
-| bias | takes iref and makes the gate lines, the replica currents, the cascode gates and the sinks for the DAC and comparator; its window follower holds the replica common node between P and N mirror-diode replicas |
+| bank | shared by 64 columns: takes iref, sends each column 1 uA for its P reference, makes the window point between P and N mirror-diode replicas, filters it at 10 kHz and holds the replica common node with the window follower |
+| column_bias | each column's own biases, rebuilt on its rails from the bank's current: dark-source gate, replica source and sink, the array cascode gates, the DAC's and comparator's sinks |
 | dark_source | cascoded PMOS mirror, 5 uA into the column, steered to vss while cal is high |
 | amp | class AB push-pull current amplifier of gain 8, drawn in Magic (60 x 165 um) |
 | trim_dac | 6-bit sign-magnitude current-steering DAC, LSB 125 nA, plus and minus 31.5 LSB |
