@@ -138,12 +138,16 @@ let loop = -v(repm)/v(repm_sense)
 let loop_db = db(loop)
 let loop_phase = cph(loop)*180/pi
 let dc_gain_db = loop_db[0]
-meas ac unity64 when loop_db=0 fall=1
-meas ac phase64 find loop_phase at=unity64
-let pm_deg = 180 + phase64
-let unity_mhz = unity64/1e6
 echo "dc_gain_64_db = $&dc_gain_db"
-echo "unity_64_mhz = $&unity_mhz"
-echo "pm_deg = $&pm_deg"
+* A follower driven to its rail by the columns' summed mismatch has no loop gain
+* left, so there is no crossing to measure and no margin is printed.
+if dc_gain_db > 0
+  meas ac unity64 when loop_db=0 fall=1
+  meas ac phase64 find loop_phase at=unity64
+  let pm64 = 180 + phase64
+  let unity_mhz = unity64/1e6
+  echo "unity_64_mhz = $&unity_mhz"
+  echo "pm_64_deg = $&pm64"
+end
 .endc
 .end

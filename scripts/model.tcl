@@ -359,7 +359,7 @@ if {[catch {
     close $channel
 
     set lines [list $header \
-        "# columns.sp, column k is mismatch sample k (setseed k) of bias, dark source, amplifier and DAC" \
+        "# columns.sp, column k is mismatch sample k (setseed k) of bank, column bias, dark source, amplifier and DAC" \
         "# half_ratio and quiescent_ua from its read-mode operating point, dark_error_ua from the dark source's sense" \
         "# comparator_trip_mv drawn from the normal law with the trip point of comparator.sp and the sigma of" \
         "# [format %.3f $trip_sigma_mv] mV over the 8 samples of comparator_mismatch.sp, column k taking draw k from seed 1" \

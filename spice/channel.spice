@@ -1,7 +1,7 @@
 * orrery-column channel top, one column on a bank of its own
 * The bank's other 63 outputs are tied to vdd, so the bank draws what it draws with
 * 64 columns.
-.include column.spice
+.include $ROOT/spice/column.spice
 .subckt channel col out vmid iref code5 code4 code3 code2 code1 code0 cal strobe cmp
 + vdd vddi vlogic vss
 

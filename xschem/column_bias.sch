@@ -140,14 +140,14 @@ C {devices/lab_pin.sym} 1540 -410 0 1 {name=l48 sig_type=std_logic lab=vcp}
 N 1540 -460 1560 -460 {lab=vdd}
 C {devices/lab_pin.sym} 1560 -460 0 0 {name=l49 sig_type=std_logic lab=vdd}
 T {two units of the old eight, same density} 1570 -480 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 1760 -300 0 0 {name=RCPI W=1 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1760 -300 0 0 {name=RCPI W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 N 1760 -330 1760 -350 {lab=vcp}
 C {devices/lab_pin.sym} 1760 -350 0 1 {name=l50 sig_type=std_logic lab=vcp}
 N 1760 -270 1760 -250 {lab=vcpi}
 C {devices/lab_pin.sym} 1760 -250 0 1 {name=l51 sig_type=std_logic lab=vcpi}
 N 1740 -300 1720 -300 {lab=vss}
 C {devices/lab_pin.sym} 1720 -300 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {vcp without its kicks, at no current} 1810 -320 0 0 0.16 0.16 {}
+T {vcp at no current, its kicks filtered} 1810 -320 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1520 460 0 0 {name=MNCN[1..2] W=0.79 L=2.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 N 1540 430 1540 410 {lab=vcn}
 C {devices/lab_pin.sym} 1540 410 0 1 {name=l53 sig_type=std_logic lab=vcn}
@@ -158,14 +158,14 @@ C {devices/lab_pin.sym} 1540 510 0 1 {name=l55 sig_type=std_logic lab=vss}
 N 1540 460 1560 460 {lab=vss}
 C {devices/lab_pin.sym} 1560 460 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {two units of the old eight, same density} 1570 440 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 1760 300 0 0 {name=RCNI W=1 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1760 300 0 0 {name=RCNI W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 N 1760 270 1760 250 {lab=vcn}
 C {devices/lab_pin.sym} 1760 250 0 1 {name=l57 sig_type=std_logic lab=vcn}
 N 1760 330 1760 350 {lab=vcni}
 C {devices/lab_pin.sym} 1760 350 0 1 {name=l58 sig_type=std_logic lab=vcni}
 N 1740 300 1720 300 {lab=vss}
 C {devices/lab_pin.sym} 1720 300 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {vcn without its kicks, at no current} 1810 280 0 0 0.16 0.16 {}
+T {vcn at no current, its kicks filtered} 1810 280 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 460 0 0 {name=MNSR W=4 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 N 20 430 20 410 {lab=vbs}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l60 sig_type=std_logic lab=vbs}
@@ -226,123 +226,143 @@ C {devices/lab_pin.sym} 220 510 0 1 {name=l82 sig_type=std_logic lab=vss}
 N 220 460 240 460 {lab=vss}
 C {devices/lab_pin.sym} 240 460 0 0 {name=l83 sig_type=std_logic lab=vss}
 T {0.5 uA, no decoupling, so kicks from vcp recover in ns} 250 440 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -300 0 0 {name=MKCP W=10 L=10 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+N 2120 -330 2120 -350 {lab=vdd}
+C {devices/lab_pin.sym} 2120 -350 0 1 {name=l84 sig_type=std_logic lab=vdd}
+N 2080 -300 2060 -300 {lab=vcp}
+C {devices/lab_pin.sym} 2060 -300 0 1 {name=l85 sig_type=std_logic lab=vcp}
+N 2120 -270 2120 -250 {lab=vdd}
+C {devices/lab_pin.sym} 2120 -250 0 1 {name=l86 sig_type=std_logic lab=vdd}
+N 2120 -300 2140 -300 {lab=vdd}
+C {devices/lab_pin.sym} 2140 -300 0 0 {name=l87 sig_type=std_logic lab=vdd}
+T {0.25 pF against the array kick, more leaves a slow tail} 2150 -320 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 300 0 0 {name=MKCN W=10 L=10 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+N 2120 270 2120 250 {lab=vss}
+C {devices/lab_pin.sym} 2120 250 0 1 {name=l88 sig_type=std_logic lab=vss}
+N 2080 300 2060 300 {lab=vcn}
+C {devices/lab_pin.sym} 2060 300 0 1 {name=l89 sig_type=std_logic lab=vcn}
+N 2120 330 2120 350 {lab=vss}
+C {devices/lab_pin.sym} 2120 350 0 1 {name=l90 sig_type=std_logic lab=vss}
+N 2120 300 2140 300 {lab=vss}
+C {devices/lab_pin.sym} 2140 300 0 0 {name=l91 sig_type=std_logic lab=vss}
+T {0.25 pF against the array kick} 2150 280 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 -460 0 0 {name=MKBC W=10 L=10 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 2320 -490 2320 -510 {lab=vdd}
-C {devices/lab_pin.sym} 2320 -510 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2320 -510 0 1 {name=l92 sig_type=std_logic lab=vdd}
 N 2280 -460 2260 -460 {lab=vbpc}
-C {devices/lab_pin.sym} 2260 -460 0 1 {name=l85 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 2260 -460 0 1 {name=l93 sig_type=std_logic lab=vbpc}
 N 2320 -430 2320 -410 {lab=vdd}
-C {devices/lab_pin.sym} 2320 -410 0 1 {name=l86 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2320 -410 0 1 {name=l94 sig_type=std_logic lab=vdd}
 N 2320 -460 2340 -460 {lab=vdd}
-C {devices/lab_pin.sym} 2340 -460 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2340 -460 0 0 {name=l95 sig_type=std_logic lab=vdd}
 T {decouples the bank's line} 2350 -480 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CBS model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 N 200 170 200 150 {lab=vbs}
-C {devices/lab_pin.sym} 200 150 0 1 {name=l88 sig_type=std_logic lab=vbs}
+C {devices/lab_pin.sym} 200 150 0 1 {name=l96 sig_type=std_logic lab=vbs}
 N 200 230 200 250 {lab=vss}
-C {devices/lab_pin.sym} 200 250 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 250 0 1 {name=l97 sig_type=std_logic lab=vss}
 T {2 pF, sink noise off vgp} 250 180 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -120 0 0 {name=CGN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 N 2100 -150 2100 -170 {lab=vgn}
-C {devices/lab_pin.sym} 2100 -170 0 1 {name=l90 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 2100 -170 0 1 {name=l98 sig_type=std_logic lab=vgn}
 N 2100 -90 2100 -70 {lab=vss}
-C {devices/lab_pin.sym} 2100 -70 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2100 -70 0 1 {name=l99 sig_type=std_logic lab=vss}
 T {2 pF} 2150 -140 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 120 0 0 {name=CGP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 N 2100 90 2100 70 {lab=vgp}
-C {devices/lab_pin.sym} 2100 70 0 1 {name=l92 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 2100 70 0 1 {name=l100 sig_type=std_logic lab=vgp}
 N 2100 150 2100 170 {lab=vss}
-C {devices/lab_pin.sym} 2100 170 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2100 170 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {2 pF} 2150 100 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 0 0 0 {name=CGNP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 N 2300 -30 2300 -50 {lab=vgn}
-C {devices/lab_pin.sym} 2300 -50 0 1 {name=l94 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 2300 -50 0 1 {name=l102 sig_type=std_logic lab=vgn}
 N 2300 30 2300 50 {lab=vgp}
-C {devices/lab_pin.sym} 2300 50 0 1 {name=l95 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 2300 50 0 1 {name=l103 sig_type=std_logic lab=vgp}
 T {1 pF, class AB balance} 2350 -20 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=CRM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 N 2500 -30 2500 -50 {lab=repm}
-C {devices/lab_pin.sym} 2500 -50 0 1 {name=l96 sig_type=std_logic lab=repm}
+C {devices/lab_pin.sym} 2500 -50 0 1 {name=l104 sig_type=std_logic lab=repm}
 N 2500 30 2500 50 {lab=vss}
-C {devices/lab_pin.sym} 2500 50 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2500 50 0 1 {name=l105 sig_type=std_logic lab=vss}
 T {1 pF, the column's decoupling of the shared line} 2550 -20 0 0 0.16 0.16 {}
 C {devices/capa.sym} -200 860 0 0 {name=CWibias m=1 value=10f}
 N -200 830 -200 810 {lab=ibias}
-C {devices/lab_pin.sym} -200 810 0 1 {name=l98 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -200 810 0 1 {name=l106 sig_type=std_logic lab=ibias}
 N -200 890 -200 910 {lab=vss}
-C {devices/lab_pin.sym} -200 910 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -200 910 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -80 860 0 0 {name=CWvbp m=1 value=20f}
 N -80 830 -80 810 {lab=vbp}
-C {devices/lab_pin.sym} -80 810 0 1 {name=l100 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -80 810 0 1 {name=l108 sig_type=std_logic lab=vbp}
 N -80 890 -80 910 {lab=vss}
-C {devices/lab_pin.sym} -80 910 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -80 910 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 40 860 0 0 {name=CWxb1 m=1 value=2f}
 N 40 830 40 810 {lab=xb1}
-C {devices/lab_pin.sym} 40 810 0 1 {name=l102 sig_type=std_logic lab=xb1}
+C {devices/lab_pin.sym} 40 810 0 1 {name=l110 sig_type=std_logic lab=xb1}
 N 40 890 40 910 {lab=vss}
-C {devices/lab_pin.sym} 40 910 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 40 910 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 160 860 0 0 {name=CWxb2 m=1 value=2f}
 N 160 830 160 810 {lab=xb2}
-C {devices/lab_pin.sym} 160 810 0 1 {name=l104 sig_type=std_logic lab=xb2}
+C {devices/lab_pin.sym} 160 810 0 1 {name=l112 sig_type=std_logic lab=xb2}
 N 160 890 160 910 {lab=vss}
-C {devices/lab_pin.sym} 160 910 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 160 910 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 280 860 0 0 {name=CWvbs m=1 value=10f}
 N 280 830 280 810 {lab=vbs}
-C {devices/lab_pin.sym} 280 810 0 1 {name=l106 sig_type=std_logic lab=vbs}
+C {devices/lab_pin.sym} 280 810 0 1 {name=l114 sig_type=std_logic lab=vbs}
 N 280 890 280 910 {lab=vss}
-C {devices/lab_pin.sym} 280 910 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 910 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 400 860 0 0 {name=CWvbk m=1 value=5f}
 N 400 830 400 810 {lab=vbk}
-C {devices/lab_pin.sym} 400 810 0 1 {name=l108 sig_type=std_logic lab=vbk}
+C {devices/lab_pin.sym} 400 810 0 1 {name=l116 sig_type=std_logic lab=vbk}
 N 400 890 400 910 {lab=vss}
-C {devices/lab_pin.sym} 400 910 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 910 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 520 860 0 0 {name=CWvgn m=1 value=5f}
 N 520 830 520 810 {lab=vgn}
-C {devices/lab_pin.sym} 520 810 0 1 {name=l110 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 520 810 0 1 {name=l118 sig_type=std_logic lab=vgn}
 N 520 890 520 910 {lab=vss}
-C {devices/lab_pin.sym} 520 910 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 910 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 640 860 0 0 {name=CWvgp m=1 value=5f}
 N 640 830 640 810 {lab=vgp}
-C {devices/lab_pin.sym} 640 810 0 1 {name=l112 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 640 810 0 1 {name=l120 sig_type=std_logic lab=vgp}
 N 640 890 640 910 {lab=vss}
-C {devices/lab_pin.sym} 640 910 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 910 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 760 860 0 0 {name=CWvcp m=1 value=10f}
 N 760 830 760 810 {lab=vcp}
-C {devices/lab_pin.sym} 760 810 0 1 {name=l114 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 760 810 0 1 {name=l122 sig_type=std_logic lab=vcp}
 N 760 890 760 910 {lab=vss}
-C {devices/lab_pin.sym} 760 910 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 910 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 880 860 0 0 {name=CWvcn m=1 value=10f}
 N 880 830 880 810 {lab=vcn}
-C {devices/lab_pin.sym} 880 810 0 1 {name=l116 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 880 810 0 1 {name=l124 sig_type=std_logic lab=vcn}
 N 880 890 880 910 {lab=vss}
-C {devices/lab_pin.sym} 880 910 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 910 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1000 860 0 0 {name=CWvcpi m=1 value=5f}
 N 1000 830 1000 810 {lab=vcpi}
-C {devices/lab_pin.sym} 1000 810 0 1 {name=l118 sig_type=std_logic lab=vcpi}
+C {devices/lab_pin.sym} 1000 810 0 1 {name=l126 sig_type=std_logic lab=vcpi}
 N 1000 890 1000 910 {lab=vss}
-C {devices/lab_pin.sym} 1000 910 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 910 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1120 860 0 0 {name=CWvcni m=1 value=5f}
 N 1120 830 1120 810 {lab=vcni}
-C {devices/lab_pin.sym} 1120 810 0 1 {name=l120 sig_type=std_logic lab=vcni}
+C {devices/lab_pin.sym} 1120 810 0 1 {name=l128 sig_type=std_logic lab=vcni}
 N 1120 890 1120 910 {lab=vss}
-C {devices/lab_pin.sym} 1120 910 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 910 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1240 860 0 0 {name=CWidac m=1 value=5f}
 N 1240 830 1240 810 {lab=idac}
-C {devices/lab_pin.sym} 1240 810 0 1 {name=l122 sig_type=std_logic lab=idac}
+C {devices/lab_pin.sym} 1240 810 0 1 {name=l130 sig_type=std_logic lab=idac}
 N 1240 890 1240 910 {lab=vss}
-C {devices/lab_pin.sym} 1240 910 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 910 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1360 860 0 0 {name=CWicmp m=1 value=5f}
 N 1360 830 1360 810 {lab=icmp}
-C {devices/lab_pin.sym} 1360 810 0 1 {name=l124 sig_type=std_logic lab=icmp}
+C {devices/lab_pin.sym} 1360 810 0 1 {name=l132 sig_type=std_logic lab=icmp}
 N 1360 890 1360 910 {lab=vss}
-C {devices/lab_pin.sym} 1360 910 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1360 910 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1480 860 0 0 {name=CWrepm m=1 value=5f}
 N 1480 830 1480 810 {lab=repm}
-C {devices/lab_pin.sym} 1480 810 0 1 {name=l126 sig_type=std_logic lab=repm}
+C {devices/lab_pin.sym} 1480 810 0 1 {name=l134 sig_type=std_logic lab=repm}
 N 1480 890 1480 910 {lab=vss}
-C {devices/lab_pin.sym} 1480 910 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 910 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1600 860 0 0 {name=CWvbpc m=1 value=10f}
 N 1600 830 1600 810 {lab=vbpc}
-C {devices/lab_pin.sym} 1600 810 0 1 {name=l128 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1600 810 0 1 {name=l136 sig_type=std_logic lab=vbpc}
 N 1600 890 1600 910 {lab=vss}
-C {devices/lab_pin.sym} 1600 910 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 910 0 1 {name=l137 sig_type=std_logic lab=vss}

@@ -4,7 +4,7 @@ The first cut set `vgp` with a 70 kOhm res_high_po below the replica, so the col
 
 ## Fix
 
-- The replica diodes MNR and MPR now hang from a common node `repm` that a follower in the bias cell holds at a fixed point of the window. `vgn` is fed by a 5 uA source and `vgp` is drained by a 5 uA sink, and the follower supplies their difference.
+- The replica diodes MNR and MPR now hang from a common node `repm` that a follower, first in the bias cell and now in the bank, holds at a fixed point of the window. `vgn` is fed by a 5 uA source and `vgp` is drained by a 5 uA sink, and the follower supplies their difference.
 - The window point comes from a self-biased stack from vdd to vss: a P mirror diode replica with its cascode (MPDW, MPCW), RWP, RWN, and an N mirror diode replica with its cascode (MNCW, MNDW). The stack copies both input nodes, so `vmw` tracks both bounds. RWP:RWN is 200:250, which puts the column 5 % of the window above the middle, because at sf_cold the P input device's VSG leaves `vgp` only about 0.1 V above vss.
 - The vgp sink (MNSINK, 40/4 at 5 uA) runs in weak inversion from its own 20/4 reference, so that it stays saturated with `vgp` near 0.11 V.
 - The follower is a five-transistor OTA on a 20 uA tail. With 2.5 uA it recovered from the column's kicks with about 200 ns (it charges the two 2 pF gate-line capacitors through the replica diodes), which showed as a tail of 30 to 70 nA at 500 ns in the settle bench at ss_hot. Its sense input has its own pin (`repm_sense`), so the loop can be broken in a bench.
@@ -27,4 +27,8 @@ The follower's loop gain, broken at `repm_sense` (`window_loop` bench, extracted
 
 ## Noise of the replica lines
 
-Without capacitors on `vgn` and `vgp` the noise bench read 95 nA rms at tt, because the sink, the source, the replica diodes and the follower move the column voltage and the 2 pF column line turns that into current. With 1 pF on each line it read 17.4 nA, with 2 pF 13.8 nA. The 2 pF MIM capacitors stay (CGN, CGP in the bias cell), now behind the replica diodes' 1/gm of 7 to 14 kOhm, so the column's kicks recover with about 30 ns instead of the first cut's 310 to 416 ns.
+Without capacitors on `vgn` and `vgp` the noise bench read 95 nA rms at tt, because the sink, the source, the replica diodes and the follower move the column voltage and the 2 pF column line turns that into current. With 1 pF on each line it read 17.4 nA, with 2 pF 13.8 nA. The 2 pF MIM capacitors stay (CGN, CGP, first in the bias cell and now in column_bias), now behind the replica diodes' 1/gm of 7 to 14 kOhm, so the column's kicks recover with about 30 ns instead of the first cut's 310 to 416 ns.
+
+## In the bank
+
+The stack, the follower and a 10 kHz low-pass filter between them now sit in the bank shared by 64 columns, and the stack runs at half width and half current with RWP:RWN still 2:2.5 (400 and 500 squares). The filter (RFW, 3.2 MOhm, and CFW, 5 pF) keeps supply ripple off the window point, and it is bypassed at power-up. The figures of the bank and its follower are in doc/notes/bank.md.
