@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 1320 510 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 1320 460 1340 460 {lab=vss}
 C {devices/lab_pin.sym} 1340 460 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {1 uA into each column's P diode} 1350 440 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -460 0 0 {name=MPCNW W=4.25 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -460 0 0 {name=MPCNW W=0.85 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 1720 -490 1720 -510 {lab=vdd}
 C {devices/lab_pin.sym} 1720 -510 0 1 {name=l47 sig_type=std_logic lab=vdd}
 N 1680 -460 1660 -460 {lab=vbp}
@@ -138,8 +138,8 @@ N 1720 -430 1720 -410 {lab=vcnw}
 C {devices/lab_pin.sym} 1720 -410 0 1 {name=l49 sig_type=std_logic lab=vcnw}
 N 1720 -460 1740 -460 {lab=vdd}
 C {devices/lab_pin.sym} 1740 -460 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {2.5 uA} 1750 -480 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 460 0 0 {name=MNCNW W=0.79 L=2.8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+T {0.5 uA} 1750 -480 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 460 0 0 {name=MNCNW W=0.79 L=14 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 N 1720 430 1720 410 {lab=vcnw}
 C {devices/lab_pin.sym} 1720 410 0 1 {name=l51 sig_type=std_logic lab=vcnw}
 N 1680 460 1660 460 {lab=vcnw}
@@ -148,8 +148,8 @@ N 1720 490 1720 510 {lab=vss}
 C {devices/lab_pin.sym} 1720 510 0 1 {name=l53 sig_type=std_logic lab=vss}
 N 1720 460 1740 460 {lab=vss}
 C {devices/lab_pin.sym} 1740 460 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {one unit of the column's vcn diode} 1750 440 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -460 0 0 {name=MPCPW W=1.6 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+T {0.5 uA at the vcn diodes' density, long, so some 30 mV off, which the stack does not feel} 1750 440 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -460 0 0 {name=MPCPW W=1.6 L=13.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 1920 -490 1920 -510 {lab=vdd}
 C {devices/lab_pin.sym} 1920 -510 0 1 {name=l55 sig_type=std_logic lab=vdd}
 N 1880 -460 1860 -460 {lab=vcpw}
@@ -158,8 +158,8 @@ N 1920 -430 1920 -410 {lab=vcpw}
 C {devices/lab_pin.sym} 1920 -410 0 1 {name=l57 sig_type=std_logic lab=vcpw}
 N 1920 -460 1940 -460 {lab=vdd}
 C {devices/lab_pin.sym} 1940 -460 0 0 {name=l58 sig_type=std_logic lab=vdd}
-T {one unit of the column's vcp diode} 1950 -480 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 460 0 0 {name=MNCPW W=10 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+T {0.5 uA at the vcp diodes' density, long} 1950 -480 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 460 0 0 {name=MNCPW W=2 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 N 1920 430 1920 410 {lab=vcpw}
 C {devices/lab_pin.sym} 1920 410 0 1 {name=l59 sig_type=std_logic lab=vcpw}
 N 1880 460 1860 460 {lab=vbn}
@@ -168,7 +168,7 @@ N 1920 490 1920 510 {lab=vss}
 C {devices/lab_pin.sym} 1920 510 0 1 {name=l61 sig_type=std_logic lab=vss}
 N 1920 460 1940 460 {lab=vss}
 C {devices/lab_pin.sym} 1940 460 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {2.5 uA} 1950 440 0 0 0.16 0.16 {}
+T {0.5 uA} 1950 440 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -460 0 0 {name=MPDW W=6.15 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 2120 -490 2120 -510 {lab=vdd}
 C {devices/lab_pin.sym} 2120 -510 0 1 {name=l63 sig_type=std_logic lab=vdd}

@@ -18,11 +18,11 @@ Supply bench at tt, extracted amplifier (`signoff sim signoff/channel.toml suppl
 |---|---|---|
 | bank | iref diode stack | 5.0 |
 | bank | N reference `vbn`, cascode line `vbpc` | 2.5 each |
-| bank | cascode gates of the window stack | 2.5 each |
-| bank | window stack | about 2.5 |
+| bank | cascode gates of the window stack | 0.5 each |
+| bank | window stack | 3.2 |
 | bank | window follower tail | 14 |
 | bank | outputs to the columns | 64 x 1.00 |
-| bank | all, with 64 outputs loaded | 96.8 |
+| bank | all, with 64 outputs loaded | 92.6 |
 | column_bias | replica source MPREP (part of the amplifier's 50) | 5.1 |
 | column_bias | `vcn` (MPCN into two 0.79/2.8 diodes) | 4.9 |
 | column_bias | `vcp` (MNCP out of two 1.6/2.7 diodes) | 5.0 |
@@ -33,18 +33,18 @@ Supply bench at tt, extracted amplifier (`signoff sim signoff/channel.toml suppl
 
 | figure | value, uA | limit |
 |---|---|---|
-| idd_ua, one column with a bank of its own | 169.7 | 170 |
-| bank_ua | 96.8 | 100 |
+| idd_ua, one column with a bank of its own | 165.6 | 170 |
+| bank_ua | 92.6 | 100 |
 | column_ua | 73.0 | |
-| column_ua without the present trim_dac (14.3) | 58.7 | |
-| column_share_ua | 74.5 | 67.7 |
-| column_share_ua with a 3 uA DAC in place of the present one | 63.2 | 67.7 |
+| column_ua without the present trim_dac (13.8) | 59.2 | |
+| column_share_ua | 74.4 | 67.7 |
+| column_share_ua with a 3 uA DAC in place of the present one | 63.6 | 67.7 |
 
 The bank's outputs count in the bank, also the one that the column's P diode carries, so bank_ua plus column_ua is idd_ua. The present trim_dac still dumps its halves, so supply_column stays open until the new DAC lands.
 
 ## Figures
 
-Every run is on the extracted amplifier with the other cells from their schematics, `signoff sim signoff/channel.toml BENCH --corner CORNER`.
+Every run is on the extracted amplifier with the other cells from their schematics, `signoff sim signoff/channel.toml BENCH --corner CORNER` (cal with `--samples 0`). Supply, startup, settle at tt, cal, model and window_loop at tt and sf_cold ran on the final cells. Settle at ss_hot and ss_cold, dc, ac, noise and window_loop at ss_hot, ss_cold and ff_cold ran before the last change, which only lowered the bank's window-stack cascode generators from 2.5 to 0.5 uA each (a DC shift of the stack's cascodes, which the window_loop runs at tt and sf_cold show as under 1 mV on `repm`).
 
 | row | tt | ss_hot | ss_cold | ff_cold | sf_cold | limit |
 |---|---|---|---|---|---|---|
@@ -52,14 +52,14 @@ Every run is on the extracted amplifier with the other cells from their schemati
 | linearity, % | 0.134 | 0.325 | 0.202 | | | 0.5 |
 | bandwidth, MHz | 7.71 | 6.21 | 8.28 | | | 6 |
 | settling, ns | 217 | 292 | 297 | | | 300 |
-| startup, uA (with the supply, late) | 4.78, 4.80 | 4.39, 4.62 | 4.31, 4.46 | 4.99, 4.99 | 4.30, 4.31 | 3.5 to 7 |
-| window_phase_margin, deg | 106.6 | WL_HOT | WL_COLD | WL_FF | WL_SF | 60 |
-| window_phase_margin_64, deg | 100.8 | W64_HOT | W64_COLD | W64_FF | W64_SF | 60 |
-| supply, uA | 169.7 | | | | | 170 |
+| startup, uA (with the supply, late) | 4.77, 4.80 | 4.35, 4.62 | 4.32, 4.46 | 4.99, 4.99 | 4.30, 4.31 | 3.5 to 7 |
+| window_phase_margin, deg | 106.6 | 109.0 | 108.7 | 104.7 | 110.6 | 60 |
+| window_phase_margin_64, deg (1 kHz loop gain, dB) | 100.8 (15.1) | none (-11.6) | 172.7 (0.1) | none (-1.6) | none (-6.4) | 60 |
+| supply, uA | 165.6 | | | | | 170 |
 | noise, nA rms | 13.69 | | | | | 15 (stretch) |
-| offset_corners, uA | CAL | | | | | -0.6 to 0.6 |
+| offset_corners, uA | -0.159 | | | | | -0.6 to 0.6 |
 
-The amplifier alone (`signoff sim signoff/amp.toml amp_ac --corner tt`) reads 7.95 MHz. The model bench at tt: MODEL. The output resistance row, already open, reads 3.61 MOhm at tt and 0.66 at ss_hot (4.19 and 0.68 before).
+The amplifier alone (`signoff sim signoff/amp.toml amp_ac --corner tt`) reads 7.95 MHz. The model bench at tt reads a code error of 0, and frame figures of 1.183 uA before and 0.671 uA after calibration (0.928 and 0.157 with the old bias cell), which doc/notes/bank-dark-matching.md explains. The output resistance row, already open, reads 3.61 MOhm at tt and 0.66 at ss_hot (4.19 and 0.68 before).
 
 Settling at ss_hot and ss_cold has only 3 to 8 ns of margin. The array lines run at 5 uA each within the 10 uA budget, and doc/notes/column-cascode-lines.md records what we tried. The noise row is met at tt (13.69 nA against 15.09 before), since the window point is filtered in the bank and the replica sink's gate `vbs` is decoupled by 2 pF in the column.
 
