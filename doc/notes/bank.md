@@ -40,18 +40,18 @@ Supply bench at tt, extracted amplifier (`signoff sim signoff/channel.toml suppl
 | column_share_ua | 74.4 | 67.7 |
 | column_share_ua with a 3 uA DAC in place of the present one | 63.6 | 67.7 |
 
-The bank's outputs count in the bank, also the one that the column's P diode carries, so bank_ua plus column_ua is idd_ua. The present trim_dac still dumps its halves, so supply_column stays open until the new DAC lands.
+The bank's outputs count in the bank, also the one that the column's P diode carries, so bank_ua plus column_ua is idd_ua. Against the plan's lines, the column's cascode gates take 9.9 uA (10), its rebuilt references 0.94 uA (3), and the comparator and shifters under 0.1 nA in read mode (0.1 uA). The present trim_dac still dumps its halves, so supply_column stays open until the new DAC lands.
 
 ## Figures
 
-Every run is on the extracted amplifier with the other cells from their schematics, `signoff sim signoff/channel.toml BENCH --corner CORNER` (cal with `--samples 0`). Supply, startup, settle at tt, cal, model and window_loop at tt and sf_cold ran on the final cells. Settle at ss_hot and ss_cold, dc, ac, noise and window_loop at ss_hot, ss_cold and ff_cold ran before the last change, which only lowered the bank's window-stack cascode generators from 2.5 to 0.5 uA each (a DC shift of the stack's cascodes, which the window_loop runs at tt and sf_cold show as under 1 mV on `repm`).
+Every run is on the extracted amplifier with the other cells from their schematics, `signoff sim signoff/channel.toml BENCH --corner CORNER` (cal with `--samples 0`). Supply, startup, settle, cal, model, noise, ac at ss_hot and window_loop at tt and sf_cold ran on the final cells. Dc, ac at tt and ss_cold, and window_loop at ss_hot, ss_cold and ff_cold ran before the last change, which only lowered the bank's window-stack cascode generators from 2.5 to 0.5 uA each (a DC shift of the stack's cascodes, which the window_loop runs at tt and sf_cold show as under 1 mV on `repm`).
 
 | row | tt | ss_hot | ss_cold | ff_cold | sf_cold | limit |
 |---|---|---|---|---|---|---|
 | gain | 7.990 | 7.978 | 7.983 | | | 7.76 to 8.24 |
 | linearity, % | 0.134 | 0.325 | 0.202 | | | 0.5 |
 | bandwidth, MHz | 7.71 | 6.21 | 8.28 | | | 6 |
-| settling, ns | 217 | 292 | 297 | | | 300 |
+| settling, ns | 217 | 292 | 282 | | | 300 |
 | startup, uA (with the supply, late) | 4.77, 4.80 | 4.35, 4.62 | 4.32, 4.46 | 4.99, 4.99 | 4.30, 4.31 | 3.5 to 7 |
 | window_phase_margin, deg | 106.6 | 109.0 | 108.7 | 104.7 | 110.6 | 60 |
 | window_phase_margin_64, deg (1 kHz loop gain, dB) | 100.8 (15.1) | none (-11.6) | 172.7 (0.1) | none (-1.6) | none (-6.4) | 60 |
@@ -61,7 +61,7 @@ Every run is on the extracted amplifier with the other cells from their schemati
 
 The amplifier alone (`signoff sim signoff/amp.toml amp_ac --corner tt`) reads 7.95 MHz. The model bench at tt reads a code error of 0, and frame figures of 1.183 uA before and 0.671 uA after calibration (0.928 and 0.157 with the old bias cell), which doc/notes/bank-dark-matching.md explains. The output resistance row, already open, reads 3.61 MOhm at tt and 0.66 at ss_hot (4.19 and 0.68 before).
 
-Settling at ss_hot and ss_cold has only 3 to 8 ns of margin. The array lines run at 5 uA each within the 10 uA budget, and doc/notes/column-cascode-lines.md records what we tried. The noise row is met at tt (13.69 nA against 15.09 before), since the window point is filtered in the bank and the replica sink's gate `vbs` is decoupled by 2 pF in the column.
+Settling at ss_hot and ss_cold has only 8 to 18 ns of margin. The array lines run at 5 uA each within the 10 uA budget, and doc/notes/column-cascode-lines.md records what we tried. The noise row is met at tt (13.69 nA against 15.09 before), since the window point is filtered in the bank and the replica sink's gate `vbs` is decoupled by 2 pF in the column.
 
 ## With 64 columns
 

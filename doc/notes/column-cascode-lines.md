@@ -19,6 +19,7 @@ The array lines at 5 uA sit behind about 47 kOhm (the diodes are in strong inver
 | 3 | 10/10 MOS, about 0.25 pF | 150 squares | | 301 |
 | 4 | none | 600 squares | | 307 |
 | 5 | 14/14 MOS | 1200 squares | | 341 |
-| 6 | 10/10 MOS | 600 squares | see doc/notes/bank.md | 272 |
+| 6 | 10/10 MOS | 600 squares | 231 | 272 (ss_hot 300.2) |
+| 7 | 10/10 MOS | 300 squares | 217 | 282 (ss_hot 292) |
 
-With 1 pF the kick is small but recovers with a tail of about 75 ns that is still 0.2 % of the step at 300 ns. Without a bypass the positive steps at ss_cold ring (the output error is +95, -20 and +2 mV at 100, 200 and 300 ns after the step to +5 uA). We kept attempt 6. A slow tail of about 150 ns that we first blamed on the 2 pF decoupling of the sink reference `vbs` was in fact on `repm` (doc/notes/window-follower-placement.md), but the kicked sinks (MNCP for `vcp`, the DAC's and the comparator's) still moved to an undecoupled line `vbk` of their own, so the array's kicks do not reach the replica sink's gate.
+With 1 pF the kick is small but recovers with a tail of about 75 ns that is still 0.2 % of the step at 300 ns. Without a bypass the positive steps at ss_cold ring (the output error is +95, -20 and +2 mV at 100, 200 and 300 ns after the step to +5 uA). We kept attempt 7, since attempt 6 missed at ss_hot by 0.2 ns. A slow tail of about 150 ns that we first blamed on the 2 pF decoupling of the sink reference `vbs` was in fact on `repm` (doc/notes/window-follower-placement.md), but the kicked sinks (MNCP for `vcp`, the DAC's and the comparator's) still moved to an undecoupled line `vbk` of their own, so the array's kicks do not reach the replica sink's gate.
