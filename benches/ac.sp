@@ -35,29 +35,49 @@ vsense vmid_channel vmid 0
 ccmp cmp 0 5f
 
 * CONTROL
+* The response is taken at zero input and at both swing ends, -5 and +5 uA,
+* where one half carries the class AB peak and its mirror is least damped.
+* Each point prints its peaking under peaking_db, so that all three are
+* judged; the bandwidth row reads the zero-input bw_mhz, and the swing ends
+* print theirs as bw_neg_mhz and bw_pos_mhz.
 .control
 set num_threads=1
 set wr_singlescale
 save i(vsense) i(vzin) v(col)
-ac dec 40 10k 200meg
-let gain = mag(i(vsense))
-wrdata ac.txt gain
-let low = gain[0]
-let peak = vecmax(gain)/low
-let peaking = 20*log10(peak)
-if peaking < 0
-  let peaking = 0
+foreach input 0 -5e-6 5e-6
+  alter iin dc = $input
+  if $input < 0
+    set suffix = "_neg"
+    set response = "ac_neg.txt"
+  else
+    if $input > 0
+      set suffix = "_pos"
+      set response = "ac_pos.txt"
+    else
+      set suffix = ""
+      set response = "ac.txt"
+    end
+  end
+  ac dec 40 10k 200meg
+  let gain = mag(i(vsense))
+  wrdata $response gain
+  let low = gain[0]
+  let peak = vecmax(gain)/low
+  let peaking = 20*log10(peak)
+  if peaking < 0
+    let peaking = 0
+  end
+  let edge = low/sqrt(2)
+  meas ac f3db when gain=edge fall=1
+  let bw = f3db/1e6
+  let zin = mag(v(col)/i(vzin))
+  meas ac z1meg find zin at=1meg
+  let zin_k = z1meg/1e3
+  let low_gain = low
+  echo "low_gain$suffix = $&low_gain"
+  echo "bw_mhz$suffix = $&bw"
+  echo "peaking_db = $&peaking"
+  echo "zin_kohm$suffix = $&zin_k"
 end
-let edge = low/sqrt(2)
-meas ac f3db when gain=edge fall=1
-let bw = f3db/1e6
-let zin = mag(v(col)/i(vzin))
-meas ac z1meg find zin at=1meg
-let zin_k = z1meg/1e3
-let low_gain = low
-echo "low_gain = $&low_gain"
-echo "bw_mhz = $&bw"
-echo "peaking_db = $&peaking"
-echo "zin_kohm = $&zin_k"
 .endc
 .end

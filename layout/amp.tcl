@@ -1,15 +1,16 @@
 # SIZES
 # Total width, length and finger count; a cascode takes one or two fingers.
 set p_unit {12.3 2.7 1}
-set p_cascode {39 1 2}    ;# two fingers, source in the middle over the unit's drain
+set p_cascode {39 1 2}    ;# two fingers, drain in the middle, sources on the outer strips
 set n_unit {5.4 2.8 1}
 set n_cascode {18 1 2}
 set n_input {45 1 5}      ;# fits its deep n-well inside half the cell width
 set p_input {75 1 10}     ;# short fingers keep the input row low
-set rp_length 400
-set rn_length 330
-set res_width 1
-set res_segment 36        ;# longest strip, so that both resistors fit the cell width
+# Compensation resistors as strips in series, {count length}: an even count, so
+# that both ends land at the bottom. xschem/amp.sch draws the same strips.
+set rp_strips {12 11.6}
+set rn_strips {10 10.0}
+set res_width 0.69
 set p_unit_gate gp        ;# net of the eight P output units' gates
 set n_unit_gate gn        ;# net of the eight N output units' gates
 set p_diode_cascode_gate vcpi
@@ -29,14 +30,14 @@ set pad_offset(n) 0.275   ;# diffusion edge to centre of the poly contact
 set pad_offset(p) 0.32
 
 # Left and right reach of a column's devices about its x, and the column pitch that
-# keeps a unit's source stub clear of the next cascode's outer drain stub.
+# keeps a unit's source stub clear of the next column's leftmost cascode strip.
 proc column_reach {unit cascode} {
     global contact_offset
     lassign $unit w_unit l_unit
     lassign $cascode w_cascode l_cascode nf_cascode
     set step [expr {$l_cascode + 2 * $contact_offset}]
     set x_drain [expr {-$l_unit / 2.0 - $contact_offset}]
-    set x_cascode [expr {$nf_cascode == 1 ? $x_drain + $step / 2 : $x_drain}]
+    set x_cascode [expr {$x_drain + ($nf_cascode == 1 ? $step / 2 : $step)}]
     set half_cascode [expr {$nf_cascode * $step / 2.0 + $contact_offset}]
     set half_unit [expr {$l_unit / 2.0 + 2 * $contact_offset}]
     set stub_reach [expr {-$x_drain - ($x_cascode - $nf_cascode * $step / 2.0)}]
@@ -49,8 +50,28 @@ lassign [column_reach $p_unit $p_cascode] p_low p_high p_pitch
 lassign [column_reach $n_unit $n_cascode] n_low n_high n_pitch
 set column_pitch [expr {max($p_pitch, $n_pitch)}]
 set left 2.0
-set first_column [expr {$left + 0.5 - min($p_low, $n_low)}]
-set right [expr {$first_column + 10 * $column_pitch + max($p_high, $n_high) + 0.5}]
+# Between each mirror ring's side and its outer dummy lies room for three metal3
+# trunks, clear of the ring's metal and of the dummy.
+set trunk_room 2.75
+set first_column [expr {$left + $trunk_room - min($p_low, $n_low)}]
+set right [expr {$first_column + 10 * $column_pitch + max($p_high, $n_high) + $trunk_room}]
+# The mirrors' columns span array_low to array_high (diffusion and gates of the
+# outer dummies). Trunks that cross the mirrors run beyond them, between the
+# outer dummies and the rings' sides (cell_low to cell_high).
+set array_low [expr {$first_column + min($p_low, $n_low)}]
+set array_high [expr {$first_column + 10 * $column_pitch + max($p_high, $n_high)}]
+set cell_low [expr {$left - 0.6 + 0.425}]
+set cell_high [expr {$right + 0.6 - 0.425}]
+set trunk_pitch 0.75
+set device_rows {}
+# vss reaches the resistor channel through the tap rings, which are joined at
+# their sides, so it needs no trunk across the mirrors.
+set ring_joined {vss}
+# Sides of the trunks that cross the mirrors, placed in this order from the
+# dummies outward: three fit beyond each outer dummy. The resistor RP and the
+# input MNI sit at the left, RN, MPI and the neutralising capacitor at the right,
+# where vdd runs between an and out so that out does not couple into an.
+set trunk_side {gp left ap left an right vdd right out right}
 
 units microns
 snap internal
@@ -150,7 +171,11 @@ proc gate_strap {type x l nf y finger_w sign} {
 # BUSES AND TRUNKS
 # Buses run on metal2 across their channel, each from its first to its last
 # connection. A net with buses in more than one channel gets a vertical metal3
-# trunk near the middle of its connections.
+# trunk. A trunk that crosses a row of the output mirrors runs beyond the
+# dummies, in the margin between the outer dummy column and the cell's edge, so
+# that every unit and the diode see the same metal above them; the side given in
+# trunk_side, or else the one nearer the middle of its connections, is tried first. Other trunks sit near the middle
+# of their connections.
 proc channel {name top nets} {
     global bus bus_pitch channels
     set y [expr {$top - 0.75}]
@@ -175,11 +200,56 @@ proc stub {x y channel net} {
     tie $x $channel $net
 }
 
+# Trunk positions beyond the dummies: from the array's outer diffusion plus a
+# clearance to the limits of the cell's width, one trunk pitch apart.
+proc side_slots {} {
+    global array_low array_high cell_low cell_high trunk_pitch
+    set slots {}
+    for {set x [expr {$array_low - 0.45}]} {$x - 0.25 >= $cell_low} {set x [expr {$x - $trunk_pitch}]} {
+        lappend slots [list left $x]
+    }
+    for {set x [expr {$array_high + 0.45}]} {$x + 0.25 <= $cell_high} {set x [expr {$x + $trunk_pitch}]} {
+        lappend slots [list right $x]
+    }
+    return $slots
+}
+
+proc trunk_free {x low high taken} {
+    global trunk_pitch
+    foreach slot $taken {
+        lassign $slot x_used low_used high_used
+        if {abs($x - $x_used) < $trunk_pitch - 1e-6 && $low < $high_used + 0.9 && $high > $low_used - 0.9} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Whether a trunk from low to high passes over a row of mirror devices.
+proc over_rows {low high} {
+    global device_rows
+    foreach row $device_rows {
+        lassign $row bottom top
+        if {$low < $top && $high > $bottom} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc trunks {} {
-    global bus points channels left right
+    global bus points channels left right array_low array_high ring_joined trunk_side
     set taken {}
+    set slots [side_slots]
+    # the trunks given a side first, in the order given, then the others
+    set order [dict keys $trunk_side]
     foreach net [lsort [array names channels]] {
-        if {[llength $channels($net)] < 2} {
+        if {$net ni $order} {
+            lappend order $net
+        }
+    }
+    foreach net $order {
+        if {![info exists channels($net)] || [llength $channels($net)] < 2 || $net in $ring_joined} {
             continue
         }
         set used {}
@@ -199,21 +269,35 @@ proc trunks {} {
         }
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
-        set centre [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0)}]
-        for {set k 0} {$k < 200} {incr k} {
-            set x [expr {$centre + ($k % 2 ? 1 : -1) * (($k + 1) / 2)}]
-            if {$x < $left || $x > $right} {
-                continue
+        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set x {}
+        if {[over_rows $low $high]} {
+            # crosses the mirrors: beyond the dummies, the nearer side first
+            if {[dict exists $trunk_side $net]} {
+                set near [dict get $trunk_side $net]
+            } else {
+                set near [expr {$middle < ($array_low + $array_high) / 2.0 ? "left" : "right"}]
             }
-            set free 1
-            foreach slot $taken {
-                lassign $slot x_used low_used high_used
-                if {abs($x - $x_used) < 1.0 && $low <= $high_used + 1.0 && $high >= $low_used - 1.0} {
-                    set free 0
+            set ordered [concat [lsearch -all -inline -index 0 $slots $near] \
+                [lsearch -all -inline -index 0 -not $slots $near]]
+            foreach slot $ordered {
+                if {[trunk_free [lindex $slot 1] $low $high $taken]} {
+                    set x [lindex $slot 1]
+                    break
                 }
             }
-            if {$free} {
-                break
+            if {$x eq ""} {
+                error "no room beyond the dummies for the trunk of $net (taken: $taken; slots: $slots)"
+            }
+        } else {
+            set centre [expr {round($middle)}]
+            for {set k 0} {$k < 200} {incr k} {
+                set candidate [expr {$centre + ($k % 2 ? 1 : -1) * (($k + 1) / 2)}]
+                if {$candidate >= $left && $candidate <= $right &&
+                        [trunk_free $candidate $low $high $taken]} {
+                    set x $candidate
+                    break
+                }
             }
         }
         lappend taken [list $x $low $high]
@@ -221,6 +305,13 @@ proc trunks {} {
         foreach name $used {
             via2 $x $bus($name,$net)
             lappend points($name,$net) $x
+        }
+    }
+    # no metal3 over the mirrors' columns
+    foreach slot $taken {
+        lassign $slot x low high
+        if {[over_rows $low $high] && $x + 0.2 > $array_low && $x - 0.2 < $array_high} {
+            error "a trunk at x $x crosses the output mirrors"
         }
     }
 }
@@ -273,7 +364,7 @@ proc tap_ring {kind x0 y0 x1 y1 metal_sides} {
 # A unit's drain strip and its cascode's first source strip share one x and are
 # joined straight across the link channel.
 proc mirror {type unit cascode y_unit y_cascode link unit_channel cascode_channel rail nets ring_unit ring_cascode} {
-    global first_column column_pitch contact_offset
+    global first_column column_pitch contact_offset bus
     lassign $unit w_unit l_unit
     lassign $cascode w_cascode l_cascode nf_cascode
     if {$nf_cascode ni {1 2}} {
@@ -284,16 +375,24 @@ proc mirror {type unit cascode y_unit y_cascode link unit_channel cascode_channe
     set toward [expr {$y_cascode > $y_unit ? 1 : -1}]
     set names {dummy 1 2 3 4 diode 5 6 7 8 dummy}
     set prefix [string toupper $type]
+    global device_rows
+    lappend device_rows [list [expr {$y_unit - $w_unit / 2.0}] [expr {$y_unit + $w_unit / 2.0}]] \
+        [list [expr {$y_cascode - $w_finger / 2.0}] [expr {$y_cascode + $w_finger / 2.0}]]
 
     for {set k 0} {$k < 11} {incr k} {
         set role [lindex $names $k]
         set x [expr {$first_column + $k * $column_pitch}]
         set x_drain [expr {$x - $l_unit / 2.0 - $contact_offset}]
         set x_source [expr {$x + $l_unit / 2.0 + $contact_offset}]
-        set x_cascode [expr {$nf_cascode == 1 ? $x_drain + $step / 2 : $x_drain}]
-        set out_strips [lrange [strips $x_cascode $l_cascode $nf_cascode] 1 end]
-        if {$nf_cascode == 2} {
-            set out_strips [lreplace [strips $x_cascode $l_cascode 2] 1 1]
+        if {$nf_cascode == 1} {
+            set x_cascode [expr {$x_drain + $step / 2}]
+            set out_strips [lrange [strips $x_cascode $l_cascode 1] 1 end]
+        } else {
+            # drain on the middle strip, sources on the outer two: the left one
+            # over the unit's drain, the right one joined to it over the jump track
+            set x_cascode [expr {$x_drain + $step}]
+            lassign [strips $x_cascode $l_cascode 2] - x_middle x_right
+            set out_strips [list $x_middle]
         }
 
         switch $role {
@@ -328,6 +427,14 @@ proc mirror {type unit cascode y_unit y_cascode link unit_channel cascode_channe
         stub $x_source $unit_end $link $source
         foreach strip $out_strips {
             stub $strip $cascode_end $link $drain
+        }
+        if {$nf_cascode == 2} {
+            set y_jump $bus($link,jump)
+            rect metal1 [expr {$x_right - 0.115}] $cascode_end [expr {$x_right + 0.115}] $y_jump
+            via1 $x_right $y_jump
+            via1 $x_drain $y_jump
+            rect metal2 [expr {$x_drain - 0.15}] [expr {$y_jump - 0.15}] \
+                [expr {$x_right + 0.15}] [expr {$y_jump + 0.15}]
         }
 
         set pad [gate_strap $type $x $l_unit 1 $y_unit $w_unit [expr {-$toward}]]
@@ -430,25 +537,21 @@ proc input_device {name type size x top nets above below {deep_nwell 0}} {
 # COMPENSATION RESISTOR
 # Strips of equal length joined in series by metal1, an even count so that both
 # ends land at the bottom, and one dummy strip at each side tied to vss.
-proc strip_count {total} {
-    global res_segment
-    return [expr {2 * int(ceil($total / (2.0 * $res_segment)))}]
-}
-
-proc strip_span {total} {
+proc strip_span {strips} {
     global res_width
-    return [expr {([strip_count $total] + 2) * ($res_width + 0.48)}]
+    return [expr {([lindex $strips 0] + 2) * ($res_width + 0.48)}]
 }
 
-proc resistor_bottom {total y_top} {
-    set segment [expr {double($total) / [strip_count $total]}]
-    return [expr {$y_top - $segment - 4.3}]
+proc resistor_bottom {strips y_top} {
+    return [expr {$y_top - [lindex $strips 1] - 4.3}]
 }
 
-proc resistor {name total x y_top first last below} {
+proc resistor {name strips x y_top first last below} {
     global res_width
-    set count [strip_count $total]
-    set segment [expr {double($total) / $count}]
+    lassign $strips count segment
+    if {$count < 2 || $count % 2} {
+        error "$name needs an even count of strips, not $count"
+    }
     set pitch [expr {$res_width + 0.48}]
     set y [expr {$y_top - $segment / 2.0 - 2.1}]
     place $name sky130_fd_pr__res_high_po_0p69 $x $y \
@@ -479,7 +582,7 @@ set p_gates [lsort -unique [list gp $p_unit_gate]]
 set y [channel p_gate [expr {$y - 0.4}] $p_gates]
 set y_unit [expr {$y - [lindex $p_unit 0] / 2.0 - 0.7}]
 set p_finger [expr {[lindex $p_cascode 0] / double([lindex $p_cascode 2])}]
-set y [channel p_link [expr {$y_unit - [lindex $p_unit 0] / 2.0 - 0.2}] {vdd vddi out ap}]
+set y [channel p_link [expr {$y_unit - [lindex $p_unit 0] / 2.0 - 0.2}] {vdd vddi out ap jump}]
 set y_cascode [expr {$y - $p_finger / 2.0 - 0.2}]
 set y [channel p_cascode_gate [expr {$y_cascode - $p_finger / 2.0 - 0.7}] \
     [lsort -unique [list vcp $p_diode_cascode_gate]]]
@@ -497,7 +600,7 @@ set ring_top $y
 set n_finger [expr {[lindex $n_cascode 0] / double([lindex $n_cascode 2])}]
 set y [channel n_cascode_gate [expr {$y - 0.4}] [lsort -unique [list vcn $n_diode_cascode_gate]]]
 set y_cascode [expr {$y - $n_finger / 2.0 - 0.7}]
-set y [channel n_link [expr {$y_cascode - $n_finger / 2.0 - 0.2}] {out an vss}]
+set y [channel n_link [expr {$y_cascode - $n_finger / 2.0 - 0.2}] {jump out an vss}]
 set y_unit [expr {$y - [lindex $n_unit 0] / 2.0 - 0.2}]
 set n_gates [lsort -unique [list gn $n_unit_gate]]
 set y [channel n_gate [expr {$y_unit - [lindex $n_unit 0] / 2.0 - 0.7}] $n_gates]
@@ -508,17 +611,58 @@ mirror n $n_unit $n_cascode $y_unit $y_cascode n_link n_gate n_cascode_gate vss 
         diode_source vss diode_gate gn diode_drain an] \
     $ring_bottom $ring_top
 mirror_ring p $ring_top $ring_bottom vss n_link
+set n_ring_bottom $ring_bottom
 
 # COMPENSATION RESISTORS
 set y [expr {$ring_bottom - $block_gap}]
 set lower_ring_top $y
 set res_top [expr {$y - 1.2}]
-set rp_x [expr {$left + 0.6 + [strip_span $rp_length] / 2.0}]
-set rn_x [expr {$right - 0.6 - [strip_span $rn_length] / 2.0}]
-set y [channel resistors [expr {min([resistor_bottom $rp_length $res_top], \
-    [resistor_bottom $rn_length $res_top])}] {ap gp an gn vss vgn vgp}]
-resistor RP $rp_length $rp_x $res_top ap gp resistors
-resistor RN $rn_length $rn_x $res_top an gn resistors
+set rp_x [expr {$left + 0.6 + [strip_span $rp_strips] / 2.0}]
+set rn_x [expr {$right - 0.6 - [strip_span $rn_strips] / 2.0}]
+set y [channel resistors [expr {min([resistor_bottom $rp_strips $res_top], \
+    [resistor_bottom $rn_strips $res_top])}] {ap gp an gn vgn vgp vss out}]
+resistor RP $rp_strips $rp_x $res_top ap gp resistors
+resistor RN $rn_strips $rn_x $res_top an gn resistors
+
+# NEUTRALISING CAPACITOR
+# Two interleaved metal2 combs, out and vgp, in the gap between the resistors
+# just above their channel: fingers 0.14 um wide and 0.14 um apart. The out comb
+# hangs from its bottom bar; the vgp comb from its top bar, which comes down the
+# right side. Each reaches its bus below by a via and a metal1 stub. The combs
+# are wiring, which the extraction measures; no device of the schematic stands
+# for them (see xschem/amp.sch and doc/notes/compensation.md).
+proc comb {x y fingers height a b below} {
+    set pitch 0.28
+    set bar 0.4
+    set right [expr {$x + ($fingers - 1) * $pitch + 0.14}]
+    # out: bottom bar and its fingers, every other one from the left
+    rect metal2 $x $y [expr {$right - 0.28}] [expr {$y + $bar}]
+    for {set k 0} {$k < $fingers} {incr k 2} {
+        set fx [expr {$x + $k * $pitch}]
+        rect metal2 $fx $y [expr {$fx + 0.14}] [expr {$y + $height - $bar - 0.14}]
+    }
+    # vgp: top bar, its fingers between, and a side bar down the right
+    set top [expr {$y + $height}]
+    rect metal2 $x [expr {$top - $bar}] [expr {$right + 0.44}] $top
+    for {set k 1} {$k < $fingers} {incr k 2} {
+        set fx [expr {$x + $k * $pitch}]
+        rect metal2 $fx [expr {$y + $bar + 0.14}] [expr {$fx + 0.14}] $top
+    }
+    rect metal2 [expr {$right + 0.14}] [expr {$y - 0.5}] [expr {$right + 0.44}] $top
+    # vias to metal1 stubs down to the buses
+    set x_a [expr {$x + 0.6}]
+    via1 $x_a [expr {$y + 0.2}]
+    stub $x_a [expr {$y + 0.2}] $below $a
+    set x_b [expr {$right + 0.29}]
+    via1 $x_b [expr {$y - 0.35}]
+    stub $x_b [expr {$y - 0.35}] $below $b
+}
+
+set cap_fingers 13
+set cap_height 5.0
+set cap_x [expr {round(($rp_x + [strip_span $rp_strips] / 2.0 + $rn_x - [strip_span $rn_strips] / 2.0) / 2.0)}]
+set cap_y [expr {$bus(resistors,ap) + 0.75 + 1.0}]
+comb $cap_x $cap_y $cap_fingers $cap_height out vgp resistors
 
 # INPUT DEVICES AND REPLICAS
 set n_x [expr {$left + 7.5}]
@@ -534,6 +678,10 @@ input_device MNR n $n_input $n_x $y_row {vgn repm vgn repm} inputs replicas 1
 input_device MPR p $p_input $p_x $y_row {vgp repm vgp repm} inputs replicas
 set lower_ring_bottom [expr {$y - 0.4}]
 tap_ring p [expr {$left - 0.6}] $lower_ring_bottom [expr {$right + 0.6}] $lower_ring_top {left right bottom top}
+# the N mirror's ring and this one joined at both sides, which carries vss
+foreach x [list [expr {$left - 0.6}] [expr {$right + 0.6}]] {
+    rect metal1 [expr {$x - 0.125}] $lower_ring_top [expr {$x + 0.125}] $n_ring_bottom
+}
 tie [expr {$left - 0.6}] resistors vss
 tie [expr {$right + 0.6}] resistors vss
 

@@ -17,27 +17,91 @@ The poles of equation 5 become a complex pair once 4 gm3 R C_A / C_G exceeds 1. 
 
 and the mirror is maximally flat at zeta = 0.71, which gives R = (C_A + C_G)^2 / (2 gm3 C_A C_G). Its -3 dB frequency is then wn, about 1.4 times the uncompensated gm3 / (C_A + C_G).
 
-## Numbers at tt
+## Where the damping is lowest
 
-Operating point from the dc bench conditions at zero input on the first cut's units, device values from ngspice (`gm`, `cgg`). C_A is the input node's junctions, overlap and wire, plus the end capacitance of the resistor at its input end (about 42 fF for RP, 35 fF for RN), which the first estimate left out.
+The class AB input stage hands most of a large input current to one half: at +5 uA input the P diode carries 7.96 uA and the N diode 2.96 uA (tt), at -5 uA the other way round. gm3 of the half that carries the peak is 1.2 times its zero-input value at tt and 1.25 times at the cold corners, so zeta falls there by about 10 %. The resistors are therefore set at the swing end, for the P mirror at +5 uA and the N mirror at -5 uA, and at every corner: gm3 rises at -40 C while the resistors hardly move, so the cold corners bind.
 
-| quantity | P mirror | N mirror |
-|---|---|---|
-| gm3 (diode device) | 37.8 uS | 39.2 uS |
-| Cgs3 (cgg of one unit) | 44.6 fF | 26.6 fF |
-| C_G = 9 Cgs3 + wire | 420 fF | 254 fF |
-| C_A without the resistor's end | 50 fF | 60 fF |
-| C_A with it | 92 fF | 95 fF |
-| R for zeta = 0.71, without the resistor's end | 139 kOhm | 82.5 kOhm |
-| R for zeta = 0.71, with it | 97 kOhm | 64 kOhm |
-| chosen R (res_high_po, W = 1 um) | L = 400 um, about 133 kOhm | L = 330 um, about 110 kOhm |
-| zeta at the chosen R, with the end capacitance | 0.58 | 0.54 |
+## Numbers
 
-The first version of this note gave 110 kOhm for the N mirror at zeta 0.71, which was an arithmetic slip: its own numbers give 82.5 kOhm. By these equations the chosen resistors therefore sit below zeta 0.71, where a second-order pair alone would peak by 0.5 to 0.8 dB. The measured response shows no such peaking, because the column's input pole (about 9 MHz at ss_hot with 7.4 kOhm of input resistance and 2.45 pF) lies below the mirror pair and rounds its peak off.
+Every quantity of the equations comes from one of three places:
+
+- gm3 (`gm` of the diode MPD or MND), the gate line's device capacitance (`cgg` of the diode plus eight times `cgg` of the first unit) and the input node's device capacitance (`cdd` + `capbd` + `cgdo` of the input-side cascode and of the input device on that node), at -5, 0 and +5 uA input: the device probes of `benches/comp_devices.sp`, run as `signoff sim signoff/channel.toml comp_devices --schematic --corner tt,ss_hot,ss_cold,ff_cold,sf_cold`. The schematic's finger counts now match the layout's (MNI 5, MPI 10, the cascodes 2), so that the probed junctions are the drawn ones; with one finger each the schematic had twice the drain junction of MNI and MPI.
+- The wire on ap, gp, an and gn: the capacitors on each net in the extracted amplifier, `signoff extract signoff/channel.toml amp --to build/extract`, every capacitor taken as to ground whatever its other end: ap 34.3 fF, gp 49.2 fF, an 35.4 fF, gn 28.1 fF.
+- The resistors: the strips' contact heads and bodies (the body at the corner's temperature) and the strips' own capacitance to the substrate, from the kit's model in the same comp_devices run; half the strips' capacitance is counted at each end.
+
+`tclsh scripts/damping.tcl -log build/signoff/channel.sim.comp_devices/spec/comp_devices/CORNER/run.log -netlist build/extract/amp.spice` adds them up and prints C_A, C_G, zeta, wn and the resistance for zeta 0.71 (tested in `tests/damping.test`).
+
+The present units at the swing end, with the chosen resistors:
+
+| corner | P at +5 uA: gm3 | C_A | C_G | RP | zeta | RP for 0.71 | N at -5 uA: gm3 | C_A | C_G | RN | zeta | RN for 0.71 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 45.7 uS | 80 fF | 606 fF | 71.9 kOhm | 0.862 | 105.8 kOhm | 47.8 uS | 81 fF | 370 fF | 52.4 kOhm | 0.824 | 70.6 kOhm |
+| ss_hot | 39.4 uS | 84 fF | 594 fF | 85.1 kOhm | 0.829 | 116.0 kOhm | 37.8 uS | 83 fF | 358 fF | 62.0 kOhm | 0.835 | 85.7 kOhm |
+| ss_cold | 51.0 uS | 102 fF | 618 fF | 78.3 kOhm | 0.716 | 79.8 kOhm | 57.0 uS | 83 fF | 378 fF | 57.1 kOhm | 0.721 | 58.9 kOhm |
+| ff_cold | 53.1 uS | 76 fF | 619 fF | 60.7 kOhm | 0.892 | 95.7 kOhm | 58.7 uS | 78 fF | 378 fF | 44.2 kOhm | 0.823 | 59.5 kOhm |
+| sf_cold | 50.5 uS | 96 fF | 619 fF | 79.6 kOhm | 0.732 | 84.5 kOhm | 57.2 uS | 83 fF | 378 fF | 58.0 kOhm | 0.713 | 58.5 kOhm |
+
+At zero input (tt) the gate lines are C_G = 567 fF (P) and 355 fF (N), of which 512 fF and 323 fF are the nine devices' cgg, against the 420 fF and 254 fF of the first cut's units; zeta is 0.93 (P) and 0.90 (N) there. At ss_cold the P input node grows to 102 fF at +5 uA because MNI, carrying 7.6 uA with the diode's large gate voltage above it, comes close to the edge of saturation and its drain capacitance rises.
+
+The chosen resistors are 12 strips of 0.69 x 11.6 um (RP) and 10 strips of 0.69 x 10.0 um (RN) of res_high_po, 71.9 and 52.4 kOhm at tt with their contact heads, so that zeta is at least 0.71 at the swing end at every corner; sf_cold (N) and ss_cold (P) bind. The previous 400 and 330 squares of 1 um strips (130.5 and 107.7 kOhm at tt as one resistor, 3 % more as the strips that were drawn) sat at about 0.5 to 0.6 by this estimate. The 0.69 um strips, the kit's own width for this resistor, carry about half the capacitance of 1 um strips for the same resistance (12.0 fF for all of RP at tt), and the schematic now draws the same strips, each with its contact head, as a bus instance (`RP[1..12]`, `RN[1..10]`).
+
+This estimate leaves out the input device's drain conductance, which near the edge of saturation adds damping: the measured overshoot below stays small at ss_cold, where the estimate is lowest.
+
+## What the benches show
+
+Extracted amplifier, runs of `signoff sim signoff/channel.toml ac settle overrange --corner tt,ss_hot,ss_cold,ff_cold,sf_cold` and `signoff sim signoff/channel.toml dc --corner ss_hot,tt`. The ac bench now also runs at -5 and +5 uA input; bw_mhz is the zero-input figure that the bandwidth row reads, and peaking_db is printed and judged at all three points.
+
+| corner | bw, MHz (0, -5, +5 uA) | peaking, dB, worst of three | settling to 0.1 %, ns | full-scale overshoot, % | over-range recovery, ns |
+|---|---|---|---|---|---|
+| tt | 7.57, 7.74, 7.78 | 0 | 146 | 0.28 | 181 |
+| ss_hot | 6.11, 5.83, 5.54 | 0 | 190 | 0.22 | 201 |
+| ss_cold | 8.22, 8.62, 8.18 | 0 | 171 | 1.46 | 192 |
+| ff_cold | 9.17, 9.35, 9.37 | 0 | 123 | 0.21 | 158 |
+| sf_cold | 8.08, 8.43, 8.10 | 0 | 165 | 1.18 | 191 |
+
+dc at ss_hot: gain 8.012, linearity 0.318 % of 40 uA. Before this change the same benches read 6.54 MHz at ss_hot, 8.14 % full-scale overshoot at ss_cold (the -5 to +5 uA step), 257 ns of settling at ss_cold and 300.2 ns of over-range recovery at ss_hot. The input-referred noise at tt fell from 15.09 to 13.77 nA rms with the smaller resistors.
+
+How the bandwidth at ss_hot was kept above 6 MHz while the resistors fell by 45 % (extracted, ss_hot bandwidth and ss_cold overshoot):
+
+| step | RP, RN at tt | bw ss_hot, MHz | overshoot ss_cold, % | over-range ss_hot, ns |
+|---|---|---|---|---|
+| as found | 130.5, 107.7 kOhm | 6.54 | 8.14 | 300.2 |
+| 0.69 um strips, trunks beyond the dummies | 99.6, 80.1 kOhm | 6.05 | 3.5 | 312 |
+| output cascodes with the drain on the middle strip | 99.6, 80.1 kOhm | 6.51 | 4.4 | 307 |
+| zeta at least 0.71 at every corner | 71.9, 52.4 kOhm | 6.07 | 1.6 | 317 |
+| neutralising coupling, out trunk apart from an | 71.9, 52.4 kOhm | 6.11 | 1.46 | 201 |
+
+With the drain on the middle strip, out carries one strip of each two-finger cascode instead of two, and the extracted wire on out fell from 104 to 80 fF; the bandwidth rose by 7 % (doc/notes/amp-layout.md).
+
+The bandwidth is what limits how far the damping can go: with gm3 and C_G fixed, a mirror whose R and C_A keep zeta at 0.71 has wn = 2 zeta gm3 / C_G whatever C_A, so the margin above 6 MHz (1.8 %) can grow only with more current or smaller units, both outside this change.
+
+## Over-range recovery
+
+After 1 us at +10 uA input (15 uA of pixel current), out clips at 2.79 V at ss_hot and the P units and their cascodes are in triode. `benches/overrange.sp` then steps to 0 and to -5 uA and `scripts/overrange.tcl` times how long the load current takes to stay within 40 nA of its settled operating point.
+
+The triode is not what sets the time. Runs on the extracted amplifier at ss_hot with the resistors above and without the neutralising coupling (317 ns), each changed in one way, outside CI:
+
+| change | recovery, ns |
+|---|---|
+| none | 317 |
+| out held below 2.62 V by an ideal clamp, so that the P stack leaves deep triode | 319 |
+| 2 pF on vcp and vcn inside the amplifier | 320 |
+| 100 pF on vcp and vcn | 292 |
+| 1 nF on vgn and vgp | 176 |
+
+The tail comes from the replica gate lines vgn and vgp. The column moves by about 100 mV on the step (more out of over-range than on a linear step, since the class AB input stage's gate voltages go with the log of the current), and the input devices' gates (about 70 fF to col each, and their overlap to ap and an, which move the same way) put charge on vgn and vgp. The lines recover with a time constant of about 70 ns through the replicas and the window follower in the bias cell, col follows them, and the 2 pF column line's current, 8 times over, is the output's error, a few hundred nA that decays with the lines. Without the coupling below, a linear +5 to -5 uA step takes 294 ns at ss_hot to come within 40 nA by the same measure.
+
+The output swings the other way from the column, about 20 times as far. A small capacitance from out to vgp returns the charge: the extraction's out-to-vgp capacitance against the recovery at ss_hot, ideal capacitors added to the extracted amplifier (only vgp; both lines at 3 fF each gave 225 ns and at 8 fF each 337 ns):
+
+| out to vgp | 3 fF | 4.4 fF | 5.7 fF | 7.5 fF | 11.2 fF |
+|---|---|---|---|---|---|
+| recovery at ss_hot, ns | 268 | 219 | 200 | 247 | 307 |
+
+The kit's smallest MIM capacitor, 2 x 2 um, is about 9 fF (11 fF at the high corner), too much. Its 2.4 x 4.6 um finger capacitor is about 4.4 fF, but sign-off extracts the layout flat, where the finger cell is only metal, so LVS finds the schematic's device missing. The coupling is therefore drawn as wiring: two interleaved metal2 combs (13 fingers, 5 um tall) between the resistors, on an out bus that the out trunk brings down to the resistor channel. The extraction reads 5.6 fF between out and vgp, in the middle of the range above. The schematic carries it as a note, not as a device, and schematic runs (`--schematic`) leave it out. The out trunk runs with vdd between it and the an trunk; beside an it put 5.6 fF from out onto the N mirror's input node and cost 2.3 % of bandwidth.
 
 ## Placement against the paper's
 
-The paper places the output gates at the input node and only the diode's gate behind R, which gives the zero of equation 4. We ran both placements on the same circuit (schematic, ac and settle benches, run once outside CI):
+The paper places the output gates at the input node and only the diode's gate behind R, which gives the zero of equation 4. We ran both placements on the same circuit (first cut, schematic, ac and settle benches, run once outside CI):
 
 | placement | RP, RN (squares) | bw ss_hot, MHz | peaking ss_hot, dB | settling ss_hot, ns | bw sf_cold, MHz | peaking sf_cold, dB | settling sf_cold, ns | noise tt, nA rms |
 |---|---|---|---|---|---|---|---|---|
@@ -51,7 +115,7 @@ The paper's placement buys 15 to 30 % of bandwidth, but the worst settling does 
 
 ## Drift
 
-res_high_po moves from 0.83 (low corner, -40 C) to 1.21 (high corner, 125 C) of nominal. gm3 falls by about 14% at 125 C and rises by about 15% at -40 C, so the product gm3 R, which sets zeta, moves by less than the resistor alone. With the resistor's end capacitance counted, zeta stays between about 0.5 and 0.65 over the corners by this estimate, and the measured peaking stays at zero because of the input pole.
+The strips move from 0.84 (ff_cold, low resistor corner) to 1.18 (ss_hot) of their tt value, and to 1.09 at ss_cold and 1.11 at sf_cold. gm3 at the swing end falls by 14 to 21 % at 125 C and rises by 10 to 23 % at -40 C, so the product gm3 R that sets zeta is largest at the cold slow corners, where the table above binds.
 
 ## What the ac bench showed
 
@@ -66,4 +130,4 @@ The mirror is not the only source of peaking. Without decoupling, the replica ga
 | 2 pF | 240, 200 | 8.42 | 0.00 |
 | 2 pF | 400, 330 | 9.53 | 0.00 |
 
-With the capacitors the first cut showed no peaking at tt, ss_hot, ss_cold or ff_cold (at most 0.03 dB), and 7.8 MHz at ss_hot.
+With the capacitors the first cut showed no peaking at tt, ss_hot, ss_cold or ff_cold (at most 0.03 dB), and 7.8 MHz at ss_hot. With the present resistors no point of the ac bench peaks at any corner, at zero input or at either swing end.
