@@ -137,7 +137,11 @@ while code < 64
   let current[code] = mean(sense[first,last])
   let code = code + 1
 end
-let supply = -mean(i(vsupply)[3280,3295])
+
+* supply current of the staircase copy, late in the steps of codes 0, 32 and 63
+let supply_code0 = -mean(i(vsupply)[75,95])
+let supply_code32 = -mean(i(vsupply)[3275,3295])
+let supply_code63 = -mean(i(vsupply)[6375,6395])
 
 * A step of the wrong sign reads at least 1 LSB away from its ideal, and so
 * does every step of a staircase that falls as a whole.
@@ -155,7 +159,9 @@ let dnl_max_lsb = vecmax(abs(dnl))
 let inl_max_lsb = vecmax(abs(inl))
 let step_min_lsb = vecmin(steps) / abs(lsb)
 let monotonic = vecmin(steps) gt 0
-let idd_ua = supply * 1e6
+let idd_ua = supply_code32 * 1e6
+let idd_code0_ua = supply_code0 * 1e6
+let idd_code63_ua = supply_code63 * 1e6
 let worst = 0
 let code = 0
 while code < 63
@@ -174,6 +180,29 @@ echo "inl_max_lsb = $&inl_max_lsb"
 echo "step_min_lsb = $&step_min_lsb"
 echo "monotonic = $&monotonic"
 echo "idd_ua = $&idd_ua"
+echo "idd_code0_ua = $&idd_code0_ua"
+echo "idd_code63_ua = $&idd_code63_ua"
+
+* CODE CHANGES
+* error 100 ns after each code edge of the staircase against the late mean of
+* its step, the time a trial bit has before the search strobes it
+let code_error = vector(63)
+let code = 1
+while code < 64
+  let code_error[code - 1] = abs(sense[code * 100 + 20] - current[code])
+  let code = code + 1
+end
+let code_settle_100ns_na = vecmax(code_error) * 1e9
+let worst = 0
+let code = 0
+while code < 63
+  if code_error[code] * 1e9 ge code_settle_100ns_na
+    let worst = code + 1
+  end
+  let code = code + 1
+end
+echo "code_settle_100ns_na = $&code_settle_100ns_na"
+echo "code_settle_worst_to_code = $&worst"
 
 * START-UP
 * time from the start of the supply ramp until the current stays within

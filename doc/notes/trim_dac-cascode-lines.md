@@ -41,3 +41,5 @@ The worst case is always code 0, where the NMOS half is on. At code 63 the PMOS 
 The larger reference makes vbn ring, the longer cascodes put more gate capacitance on vcn and raise its kick, and a stiff vcn does not remove the tail, which therefore comes from the unit drains and not from the cascode line.
 
 The two cascode-line stacks add 4 uA, and the dac bench reads 13.8 uA from vdd at tt against 9.8 uA for the first cut.
+
+The lines now run at 0.4 uA (vcp) and 0.5 uA (vcn), and the bus switches shield them from out instead (trim_dac-supply.md).
