@@ -10,13 +10,14 @@ The DAC keeps its sign-magnitude halves, its 2/12 units, its cascodes and its po
 - The P reference still runs on iref (1 uA). The N reference has 7 units at 0.875 uA, and the cascode lines run at 0.4 uA (vcp) and 0.5 uA (vcn) instead of 2 uA each. MNLT is a single 2/12 device, which keeps the split of the N headroom between unit and cascode as it was.
 - MOS capacitors on vbp and vbn, driven by the enables, cancel the gate-line kick of the units that switch (trim_dac-switch-kick.md).
 
-| node or device | code 32 | bit on | bit off |
-|---|---|---|---|
-| P or N unit | off except the half unit | 125 nA to out | VDS = 0, drain clamped to its rail |
-| bit switch | open | closed | open |
-| bus switch of the active half | gate at the other cascode line | | |
-| bus switch of the idle half | gate at its own rail, off | | |
-| enable logic | static CMOS, no static current | | |
+| part | when off |
+|---|---|
+| P unit | bit switch open, drain clamped to vdd by its MPCL, VSD = 0 |
+| N unit | bit switch open, drain clamped to vss by its MNCL, VDS = 0 |
+| half unit | clamped by d5 while its half is idle |
+| cascode of an off unit | no current, drain floating behind the open switch |
+| bus switch of the idle half | gate at its own rail |
+| enables and bus gate inverters | static CMOS, no static current |
 
 The supply current at code 32 is iref, the N reference, both lines and the P half unit: 1 + 0.875 + 0.4 + 0.5 + 0.06 uA, 2.87 uA at tt. At code 63 the P half adds its 3.84 uA. At code 0 the N half sinks its 3.89 uA from out into vss and vdd sees only the bias.
 
@@ -26,15 +27,15 @@ Schematic, `signoff sim signoff/channel.toml dac --corner CORNER` (idd_ua is the
 
 | corner | idd code 0 / 32 / 63, uA | step error at 300 ns, nA | rout code 0 / 63, MOhm | startup, us | dnl, 30 samples, LSB |
 |---|---|---|---|---|---|
-| tt | 2.81 / 2.87 / 6.65 | 7.16 | 90.0 / 112 | 6.16 | TBD |
-| ss_hot | 2.71 / 2.76 / 6.43 | 3.02 | 204 / 49.3 | 6.36 | TBD |
-| ss_cold | 2.68 / 2.74 / 6.35 | 2.52 | 221 / 89.0 | 6.67 | TBD |
+| tt | 2.81 / 2.87 / 6.65 | 7.16 | 90.0 / 112 | 6.16 | 0.288 |
+| ss_hot | 2.71 / 2.76 / 6.43 | 3.02 | 204 / 49.3 | 6.36 | 0.248 |
+| ss_cold | 2.68 / 2.74 / 6.35 | 2.52 | 221 / 89.0 | 6.67 | 0.345 |
 | ff_cold | 2.97 / 3.03 / 6.97 | 9.91 | 55.0 / 163 | 5.85 | |
-| sf_cold | TBD | TBD | TBD | TBD | |
+| sf_cold | 2.95 / 3.02 / 6.94 | 3.32 | 125 / 95.7 | 6.20 | |
 
 The old cell in the same bench read 13.8 uA at tt, a step error of 3.2 nA (tt), 5.3 nA (ss_hot) and 6.9 nA (ff_cold), rout of 163 and 49.1 MOhm at ss_hot and a start-up of 5.4 to 5.9 us. The step error at ff_cold now sits just under its 10 nA limit, and the start-up is about 0.8 us slower, because the N reference and the lines run at lower current.
 
-The staircase also prints code_settle_100ns_na, the largest error 100 ns after any of its 63 code edges. It reads 12.8 nA at tt, 21.0 nA at ss_hot, 14.8 nA at ss_cold and 15.0 nA at ff_cold. A counting staircase switches units on and off together, so the search's one-sided steps are judged in trim_dac-switch-kick.md.
+The staircase also prints code_settle_100ns_na, the largest error 100 ns after any of its 63 code edges. It reads 12.8 nA at tt, 21.0 nA at ss_hot, 14.8 nA at ss_cold, 15.0 nA at ff_cold and 17.2 nA at sf_cold. A counting staircase switches units on and off together, so the search's one-sided steps are judged in trim_dac-switch-kick.md.
 
 ## Headroom at the ends of the swing
 
@@ -52,7 +53,12 @@ At ss_hot the old cell had 0.286 and 0.179 V on the P side and 0.255 and 0.226 V
 
 ## Calibration
 
-Schematic DAC and comparator in the sar bench at tt (`signoff sim signoff/channel.toml sar --corner tt`): sar_cycles 17, residues TBD. cal bench at tt with its 30 samples (`signoff sim signoff/channel.toml cal --corner tt`): TBD.
+| bench and run | amplifier | result |
+|---|---|---|
+| sar at tt (`signoff sim signoff/channel.toml sar --corner tt`) | none | 17 cycles, residues -51.4 to +44.8 nA |
+| cal at tt without samples (`signoff sim signoff/channel.toml cal --corner tt --samples 0`) | extracted | offset_ua -0.155, code 30 |
+
+The sar bench read -51.8 to +44.4 nA with the old cell. The DAC and the comparator are schematic in both benches.
 
 ## Failures on the way
 

@@ -28,9 +28,10 @@ Design-time deck outside benches/ on the schematic netlist, the DAC alone with o
 |---|---|---|---|---|---|
 | 32 to 48, 16 P units on | 5 | 16 | 9 | -10 | 8 |
 | 32 to 56, 24 P units on | 1 | 27 | 7 | -34 | 5 |
-| 32 to 16, change of half, 15.5 N units on | -15 | -63 | 54 | TBD | TBD |
-| 16 to 8, 16 N units on and 8 off | 13 | -27 | 64 | TBD | TBD |
-| 16 to 24, 8 N units off | -16 | 3 | -44 | TBD | TBD |
-| 32 to 31, change of half, 0.5 LSB | -18 | -27 | -17 | TBD | TBD |
+| 32 to 16, change of half, 15.5 N units on | -15 | -63 | 54 | 39 | -42 |
+| 16 to 8, 16 N units on and 8 off | 13 | -27 | 64 | 55 | 23 |
+| 8 to 16, 16 N units off and 8 on | -16 | 3 | -44 | -38 | -15 |
+| 16 to 24, 8 N units off | -8 | 2 | -23 | -18 | -7 |
+| 32 to 31, change of half, 1 LSB | -18 | -27 | -17 | -11 | -27 |
 
-The P half settles within 34 nA (0.3 LSB) everywhere. The N half, whose units run at a higher gm/Id and whose compensation tracks the temperature less well, still misses by up to 64 nA (0.5 LSB) on the largest steps at ss_hot and ss_cold. A search whose residue lies within that distance of a major N carry (codes 8, 16, 24) can take the wrong branch there and end up to about 0.5 LSB from its best code. The sar and cal benches at tt are not near such a carry and met their rows. This is not met to the 10 nA that a clean decision would want, and it is recorded as such in trim_dac-supply.md.
+The P half settles within 34 nA (0.3 LSB) everywhere. The N half, whose units run at a higher gm/Id and whose compensation tracks the temperature less well, still misses by up to 64 nA (0.5 LSB) on its largest steps, low at ss_hot and high at the cold corners. A search whose residue lies within that distance of a major N carry (codes 8, 16, 24) can take the wrong branch there and end up to about 0.5 LSB from its best code. The searches of the sar and cal benches at tt end at codes 21, 50 and 30 and met their rows. This is not met to the 10 nA that a clean decision would want, and it is recorded as such in trim_dac-supply.md.
