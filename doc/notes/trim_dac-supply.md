@@ -57,6 +57,7 @@ At ss_hot the old cell had 0.286 and 0.179 V on the P side and 0.255 and 0.226 V
 |---|---|---|
 | sar at tt (`signoff sim signoff/channel.toml sar --corner tt`) | none | 17 cycles, residues -51.4 to +44.8 nA |
 | cal at tt without samples (`signoff sim signoff/channel.toml cal --corner tt --samples 0`) | extracted | offset_ua -0.155, code 30 |
+| cal at tt with its 30 samples (`signoff sim signoff/channel.toml cal --corner tt -j 2`) | extracted | offset_ua -0.393 to +0.083, codes 19 to 43 |
 
 The sar bench read -51.8 to +44.4 nA with the old cell. The DAC and the comparator are schematic in both benches.
 
