@@ -367,7 +367,7 @@ if {[catch {
     puts $channel ".include $standin_file"
     puts $channel [join [deck::expand $root [file join $root spice column.spice]] \n]
     puts $channel [join [deck::expand $root [file join $root benches column_line.spice]] \n]
-    puts $channel ".option gmin=1e-15"
+    puts $channel ".option gmin=1e-15 klu"
     puts $channel [join $body \n]
     puts $channel ".control\n[join $control \n]\n.endc\n.end"
     close $channel
