@@ -118,6 +118,41 @@ proc source_of {figure netlist} {
     }
 }
 
+# signoff words every row of a configuration of kind models as judged on the
+# schematic; the status names what was simulated instead.
+proc status_of {status source} {
+    if {![regsub { on the schematic} $status {} status]} {return $status}
+    switch -glob -- $source {
+        model* {return "$status on the model"}
+        "schematic, amp extracted" {return "$status on the extracted amplifier"}
+        extracted* {return "$status on the extracted layout"}
+        default {return "$status on the schematic"}
+    }
+}
+
+# The supply bench's split between the bank and one column, at tt.
+proc supply_split {spec} {
+    set names {idd_ua {one column with a bank of its own} bank_ua {the bank, with 64 columns attached}
+        column_ua {one column} column_share_ua {one column with a 64th of its bank}}
+    set path {}
+    foreach file {command.log run.log} {
+        set candidate [file join $spec supply tt $file]
+        if {[file readable $candidate]} {set path $candidate; break}
+    }
+    if {$path eq ""} {error "no supply run at tt in $spec"}
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {"| part | uA at tt |" "|---|---|"}
+    dict for {name about} $names {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "$path: no number for $name"
+        }
+        lappend lines "| $about | [format %.1f $value] |"
+    }
+    return [join $lines \n]
+}
+
 proc limit_of {row} {
     set parts {}
     if {[dict exists $row min]} {lappend parts "min [dict get $row min]"}
@@ -190,10 +225,11 @@ proc characteristics {rows values table} {
             set typical [expr {[tcl::mathop::+ {*}$numbers] / [llength $numbers]}]
         }
         set netlist [lindex $entries 0 2]
+        set source [source_of [dict get $row figure] $netlist]
         lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s |" $about \
             [number [tcl::mathfunc::min {*}$numbers]] [number $typical] \
             [number [tcl::mathfunc::max {*}$numbers]] [limit_of $row] $unit \
-            [conditions_of $entries] [source_of [dict get $row figure] $netlist] $status]
+            [conditions_of $entries] $source [status_of $status $source]]
     }
     return [join $lines \n]
 }
@@ -408,6 +444,7 @@ proc main {} {
         @SPECIFIED@ [characteristics $specified $values $table] \
         @GOALS@ [characteristics $goals $values $table] \
         @OWN@ [characteristics $own $values $table] \
+        @SUPPLY@ [supply_split $spec] \
         @AMP@ [characteristics [lmap row $amp_rows {if {[dict get $row kind] ne "spec"} continue; set row}] $amp_values $amp_table] \
         @UNMET@ [unmet [concat $specified $own] $values $table $pending] \
         @PLOTS@ [file tail $plots]] $text]
