@@ -67,8 +67,8 @@ C {devices/lab_pin.sym} 160 60 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_wire.sym} 20 -240 0 0 {name=l7 sig_type=std_logic lab=xe}
 C {devices/lab_wire.sym} 20 -140 0 0 {name=l8 sig_type=std_logic lab=xd}
 C {devices/lab_wire.sym} -40 -20 0 0 {name=l9 sig_type=std_logic lab=yd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 80 0 0 {name=CPSR model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
-T {45 fF from vdd cancels at col the ripple that
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 80 0 0 {name=CPSR model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
+T {70 fF from vdd cancels at col the ripple that
 out's capacitance to vdd puts on the load,
 eight times smaller since the amplifier multiplies it} 440 60 0 0 0.2 0.2 {}
 N 400 50 400 30 {lab=vdd}

@@ -3,20 +3,23 @@
 orrery-column is a current-mode column readout channel for a 3.3 V automotive camera sensor on SKY130. A class AB push-pull current amplifier of gain 8, built from complementary wide-swing cascode mirrors with resistive compensation, takes the column current of a three-transistor pixel after a 5 uA dark level has been added back, and drives a 20 kOhm load at a mid-rail reference. During frame blanking a StrongARM comparator and a SAR state machine at 1.8 V search a 6-bit trim DAC code that cancels the output offset left by up/down mirror mismatch.
 
 ```
-            vrst  rs<k>                               vdd 3.0-3.6 V      vmid (vdd/2)
-              |     |                                      |                 |
- pd model -> [pixel] x3 --+-- column line 2 pF --+--> [amp] x8 --out--+--[rload 20k]--+
-                          |                      |   class AB         |                |
-iref -> [bank] -> [column_bias] -> [dark_source] |                    +--[trim_dac]    |
-                     |                           |                    |   ^ 6 x level_up
-                     +--> amp replica, dac unit  |                    +--[comparator]--+
-                                                 |                        ^ strobe   | q
-                                                 |                   level_up    level_down
-                                                 |                        \         /
-                                          cal -> level_up -> dark     [trim_sar] 1.8 V
+                 one column of 64 (spice/column.spice)           vdd 3.0-3.6 V    vmid (vdd/2)
+ vrst  rs<k>   ..........................................................................
+   |     |     :                                            |                 |          :
+ [pixel] x3 ---+-- column line 2 pF --+--> [amp] x8 --out---+--[rload 20k]----+          :
+ (pd model)    :                      |   class AB   |      +--[trim_dac] <- 6 x level_up :
+               :      [dark_source] --+   vgn, vgp   |      +--[comparator] --> level_down --> cmp
+               :            ^                        |               ^ strobe, cal   :
+               :      [column_bias] -----------------+   vcp, vcn, replica source and sink
+               :            ^ ibp[k] 1 uA   ^ vbpc, repm (voltages, decoupled here)  :
+               :............|...............|.......................................:
+                            |               |
+ iref 5 uA --> [bank]: iref mirror, 64 current outputs, window point filtered at 10 kHz,
+               window follower on repm, power-up bypass of the filter
+                                             trim_sar 1.8 V: start -> cal, code[5:0], strobe
 ```
 
-The pixel, its photodiode model and the row drivers belong to the testbenches. Everything from the column line to `cmp` is the channel (`spice/channel.spice`).
+The pixel, its photodiode model and the row drivers belong to the testbenches. A bank (`bank`) serves 64 columns, and each column (`spice/column.spice`) rebuilds every gate whose source sits on a rail from the bank's current, on its own rails. The channel (`spice/channel.spice`) is one column with a bank of its own, everything from the column line to `cmp`.
 
 ## Results
 

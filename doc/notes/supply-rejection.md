@@ -30,13 +30,7 @@ The deep n-well junction of the N input device (col to vdd) injects at col in th
 
 1. RP over an n-well on vdd. The resistor's body then follows its ends, and its capacitance no longer loads the P diode. On the extracted amplifier with the trial filter at tt, the 1 MHz ripple fell from 117 to 74.5 nA (ac), and to 53 nA (ac) and 55.2 nA (transient bench) with the kit's p-well junction counted. The kit's generator draws the resistor in its own n-well with an n-type guard ring (`n_guard 1 hv_guard 1`), which the extraction then reports as the resistor's body.
 2. A cancellation capacitor from vdd to col. The out path is almost purely capacitive at 1 MHz, and a current injected at col reaches the load eight times larger and of the opposite sign, so a capacitor of about one eighth of the out path's capacitance cancels its quadrature part. With 50 fF on the extracted amplifier the ripple at 1 MHz fell to 37 (tt), 38 (ss_hot), 43 (ss_cold), 37 (ff_cold) and 42 nA (sf_cold) (ac, trial filter). The in-phase part that remains, 12 to 20 nA peak, comes mostly from the bias and the dark source, which the bank rebuilds.
-3. The bank. With the window point filtered in the bank and the dark source's gate rebuilt in each column, the 100 kHz ripple rose to 45 nA at tt (extracted amplifier, first cut of the bank), because the rebuilt gate `vbp` no longer followed vdd: it moved 0.70 mV peak to peak against vdd at 100 kHz. The gate's noise resistor had its body on the substrate and the line had no capacitance to vdd. With that resistor over an n-well at vdd and 5 pF of MIM from `vbp` to vdd, RP over its n-well and 60 fF from vdd to col, the small-signal runs gave:
+3. The bank's first cut. With the window point filtered in the bank and the dark source's gate rebuilt in each column, the 100 kHz ripple rose to 45 nA at tt (extracted amplifier), because the rebuilt gate `vbp` no longer followed vdd: it moved 0.70 mV peak to peak against it at 100 kHz. The gate's noise resistor RF had its body on the substrate, and the line had no capacitance to vdd. With RF over an n-well on vdd, 5 pF of MIM from `vbp` to vdd and 45 fF from vdd to col, small-signal runs of the channel gave at most 19.3 nA at 100 kHz and 25.6 nA at 1 MHz over the five corners (ss_cold and sf_cold the worst). The 5 pF capacitor, though, starts the column's bias 10 us late: the bank's 1 uA charges it at 0.2 V/us, and the startup row missed with the reference 5 us late (doc/notes/bank-supply-rejection.md, with 2 pF and a wake-up device tried as well).
+4. What is built. RF over its n-well on vdd stays, without the capacitor on `vbp`, and the cancellation capacitor CPSR in the dark source cell is set to 70 fF, the value that gives the lowest worst case over the corners in small-signal runs (0 and 90 fF at each corner, interpolated): about 60 nA peak to peak at 1 MHz against 100 nA without it. psrr_1m and psrr_100k stay in `signoff/pending` with the sign-off run's figures.
 
-| corner | 100 kHz, nA pp | 1 MHz, nA pp |
-|---|---|---|
-| tt | 12.3 | 22.4 |
-| ss_hot | 17.5 | 21.2 |
-| ss_cold | 18.6 | 28.7 |
-| sf_cold | 19.3 | 26.7 |
-
-With 2 pF on `vbp` instead of 5 pF the 1 MHz figure reached 47.5 nA at ss_cold and 43.6 nA at sf_cold, so the larger capacitor stays.
+The capacitor on `vbp` needs a wake-up aid that is off by more than a threshold at rest, for example a boost of the bank's column currents for the first microseconds after the reference comes up. That is the next step.
