@@ -87,9 +87,9 @@ N 160 -150 160 -170 {lab=vbp}
 C {devices/lab_pin.sym} 160 -170 0 1 {name=l27 sig_type=std_logic lab=vbp}
 N 160 -90 160 -70 {lab=ibias}
 C {devices/lab_pin.sym} 160 -70 0 1 {name=l28 sig_type=std_logic lab=ibias}
-N 140 -120 120 -120 {lab=vss}
-C {devices/lab_pin.sym} 120 -120 0 1 {name=l29 sig_type=std_logic lab=vss}
-T {keeps the diode's noise off vbp} 210 -140 0 0 0.16 0.16 {}
+N 140 -120 120 -120 {lab=vdd}
+C {devices/lab_pin.sym} 120 -120 0 1 {name=l29 sig_type=std_logic lab=vdd}
+T {keeps the diode's noise off vbp. Its well is on vdd, so vbp follows vdd ripple.} 210 -140 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -460 0 0 {name=MPREP W=8.4 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 420 -490 420 -510 {lab=vdd}
 C {devices/lab_pin.sym} 420 -510 0 1 {name=l30 sig_type=std_logic lab=vdd}

@@ -44,7 +44,7 @@ The bank's outputs count in the bank, also the one that the column's P diode car
 
 ## Figures
 
-Every run is on the extracted amplifier with the other cells from their schematics, `signoff sim signoff/channel.toml BENCH --corner CORNER` (cal with `--samples 0`). Supply, startup, settle, cal, model, noise, ac at ss_hot and window_loop at tt and sf_cold ran on the final cells. Dc, ac at tt and ss_cold, and window_loop at ss_hot, ss_cold and ff_cold ran before the last change, which only lowered the bank's window-stack cascode generators from 2.5 to 0.5 uA each (a DC shift of the stack's cascodes, which the window_loop runs at tt and sf_cold show as under 1 mV on `repm`).
+Every run is on the extracted amplifier with the other cells from their schematics, `signoff sim signoff/channel.toml BENCH --corner CORNER` (cal with `--samples 0`). Dc, ac, settle, startup, window_loop, psrr, supply and noise ran on the final cells, with RF's body on vdd. Cal and model ran before that change, which moves no DC level.
 
 | row | tt | ss_hot | ss_cold | ff_cold | sf_cold | limit |
 |---|---|---|---|---|---|---|
@@ -52,10 +52,12 @@ Every run is on the extracted amplifier with the other cells from their schemati
 | linearity, % | 0.134 | 0.325 | 0.202 | | | 0.5 |
 | bandwidth, MHz | 7.71 | 6.21 | 8.28 | | | 6 |
 | settling, ns | 217 | 292 | 282 | | | 300 |
-| startup, uA (with the supply, late) | 4.77, 4.80 | 4.35, 4.62 | 4.32, 4.46 | 4.99, 4.99 | 4.30, 4.31 | 3.5 to 7 |
+| startup, uA (with the supply, late) | 4.80, 4.77 | 4.62, 4.29 | 4.46, 4.24 | 4.99, 4.99 | 4.31, 4.30 | 3.5 to 7 |
 | window_phase_margin, deg | 106.6 | 109.0 | 108.7 | 104.7 | 110.6 | 60 |
-| window_phase_margin_64, deg (1 kHz loop gain, dB) | 100.8 (15.1) | none (-11.6) | 172.7 (0.1) | none (-1.6) | none (-6.4) | 60 |
+| window_phase_margin_64, deg (1 kHz loop gain, dB) | 100.8 (15.1) | none (-11.6) | 173.3 (0.1) | none (-1.4) | none (-6.4) | 60 |
 | supply, uA | 165.6 | | | | | 170 |
+| psrr_100k, nA | 31.7 | 41.2 | 36.9 | 30.4 | 37.2 | 40 |
+| psrr_1m, nA | 126.9 | 143.1 | 159.1 | 120.1 | 152.0 | 40 |
 | noise, nA rms | 13.69 | | | | | 15 (stretch) |
 | offset_corners, uA | -0.159 | | | | | -0.6 to 0.6 |
 
@@ -65,7 +67,11 @@ Settling at ss_hot and ss_cold has only 8 to 18 ns of margin. The array lines ru
 
 ## With 64 columns
 
-The window_loop bench also joins the other 63 columns' load to `repm` (their decoupling and replica diodes with rebuilt source and sink, as kit devices with m = 63). The follower then carries the sum of 63 columns' source and sink mismatch. At tt its loop gain at 1 kHz falls from 48 to 15 dB and `repm` moves from 1.591 to 1.642 V. At the other corners see the table: where no margin is printed, the follower sits at its rail with no loop gain left. A stronger follower does not fit the bank's 100 uA, and a follower in each column was too slow for the settling row at the current it can have (doc/notes/window-follower-placement.md). This is open.
+The window_loop bench also joins the other 63 columns' load to `repm` (their decoupling and replica diodes with rebuilt source and sink, as kit devices with m = 63). The follower then carries the sum of 63 columns' source and sink mismatch. At tt its loop gain at 1 kHz falls from 48 to 15 dB and `repm` moves from 1.591 to 1.642 V. At the other corners see the table: where no margin is printed, the follower sits at its rail with no loop gain left. A stronger follower does not fit the bank's 100 uA, and a follower in each column was too slow for the settling row at the current it can have. Matched source and sink units brought four corners to 95 to 134 degrees but cost the settling row at ss_cold 19 to 21 ns, beyond its margin, so they were not kept (doc/notes/window-follower-placement.md). This is open.
+
+## Supply rejection
+
+RF's body is on vdd, so `vbp` follows a ripple on vdd, and the 100 kHz row is met at tt and ss_cold and missed at ss_hot by 1.2 nA. A capacitor from `vbp` to vdd would close it but needs a wake-up aid that none of our attempts provided without a cost elsewhere, and the 1 MHz row depends mainly on the amplifier (doc/notes/bank-supply-rejection.md).
 
 ## Ports
 
