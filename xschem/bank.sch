@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 420 -290 0 1 {name=l29 sig_type=std_logic lab=vbn}
 N 420 -340 440 -340 {lab=vdd}
 C {devices/lab_pin.sym} 440 -340 0 0 {name=l30 sig_type=std_logic lab=vdd}
 T {no cascode on vbpc here, since vbpc needs vbn to start} 450 -360 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 460 0 0 {name=MNBN W=9.7 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 460 0 0 {name=MNBN W=9.77 L=20 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 N 420 430 420 410 {lab=vbn}
 C {devices/lab_pin.sym} 420 410 0 1 {name=l31 sig_type=std_logic lab=vbn}
 N 380 460 360 460 {lab=vbn}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 720 -410 0 1 {name=l37 sig_type=std_logic lab=vbpc}
 N 720 -460 740 -460 {lab=vdd}
 C {devices/lab_pin.sym} 740 -460 0 0 {name=l38 sig_type=std_logic lab=vdd}
 T {long for a low cascode gate} 750 -480 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 460 0 0 {name=MNBC W=10 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 460 0 0 {name=MNBC W=4.1 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 N 720 430 720 410 {lab=vbpc}
 C {devices/lab_pin.sym} 720 410 0 1 {name=l39 sig_type=std_logic lab=vbpc}
 N 680 460 660 460 {lab=vbn}
@@ -118,8 +118,8 @@ N 720 490 720 510 {lab=vss}
 C {devices/lab_pin.sym} 720 510 0 1 {name=l41 sig_type=std_logic lab=vss}
 N 720 460 740 460 {lab=vss}
 C {devices/lab_pin.sym} 740 460 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {2.5 uA} 750 440 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 460 0 0 {name=MNO[1:64] W=4 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+T {2.5 uA, L = 8 on the L = 20 line, so its width is trimmed} 750 440 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 460 0 0 {name=MNO[1:64] W=4 L=20 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 N 1320 430 1320 410 {lab=ibp[1:64]}
 C {devices/lab_pin.sym} 1320 410 0 1 {name=l43 sig_type=std_logic lab=ibp[1:64]}
 N 1280 460 1260 460 {lab=vbn}
@@ -128,7 +128,7 @@ N 1320 490 1320 510 {lab=vss}
 C {devices/lab_pin.sym} 1320 510 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 1320 460 1340 460 {lab=vss}
 C {devices/lab_pin.sym} 1340 460 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {1 uA into each column's P diode} 1350 440 0 0 0.16 0.16 {}
+T {1 uA into each column's P diode, long, so its mismatch stays small in the untrimmed dark level} 1350 440 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -460 0 0 {name=MPCNW W=0.85 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 1720 -490 1720 -510 {lab=vdd}
 C {devices/lab_pin.sym} 1720 -510 0 1 {name=l47 sig_type=std_logic lab=vdd}
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 1920 -410 0 1 {name=l57 sig_type=std_logic lab=vcpw}
 N 1920 -460 1940 -460 {lab=vdd}
 C {devices/lab_pin.sym} 1940 -460 0 0 {name=l58 sig_type=std_logic lab=vdd}
 T {0.5 uA at the vcp diodes' density, long} 1950 -480 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 460 0 0 {name=MNCPW W=2 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 460 0 0 {name=MNCPW W=0.81 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 N 1920 430 1920 410 {lab=vcpw}
 C {devices/lab_pin.sym} 1920 410 0 1 {name=l59 sig_type=std_logic lab=vcpw}
 N 1880 460 1860 460 {lab=vbn}
@@ -168,7 +168,7 @@ N 1920 490 1920 510 {lab=vss}
 C {devices/lab_pin.sym} 1920 510 0 1 {name=l61 sig_type=std_logic lab=vss}
 N 1920 460 1940 460 {lab=vss}
 C {devices/lab_pin.sym} 1940 460 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {0.5 uA} 1950 440 0 0 0.16 0.16 {}
+T {0.5 uA, trimmed as MNBC} 1950 440 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -460 0 0 {name=MPDW W=6.15 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 2120 -490 2120 -510 {lab=vdd}
 C {devices/lab_pin.sym} 2120 -510 0 1 {name=l63 sig_type=std_logic lab=vdd}
@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} 3280 250 0 1 {name=l130 sig_type=std_logic lab=otail}
 N 3280 200 3260 200 {lab=vss}
 C {devices/lab_pin.sym} 3260 200 0 1 {name=l131 sig_type=std_logic lab=vss}
 T {replica common node of every column} 3350 180 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 460 0 0 {name=MOT W=54 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 460 0 0 {name=MOT W=22 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 N 3220 430 3220 410 {lab=otail}
 C {devices/lab_pin.sym} 3220 410 0 1 {name=l132 sig_type=std_logic lab=otail}
 N 3180 460 3160 460 {lab=vbn}
@@ -347,7 +347,7 @@ N 3220 490 3220 510 {lab=vss}
 C {devices/lab_pin.sym} 3220 510 0 1 {name=l134 sig_type=std_logic lab=vss}
 N 3220 460 3240 460 {lab=vss}
 C {devices/lab_pin.sym} 3240 460 0 0 {name=l135 sig_type=std_logic lab=vss}
-T {14 uA tail, a fast loop and room for 64 columns' source and sink mismatch} 3250 440 0 0 0.16 0.16 {}
+T {14 uA tail, trimmed as MNBC} 3250 440 0 0 0.16 0.16 {}
 C {devices/capa.sym} -200 860 0 0 {name=CWiref m=1 value=10f}
 N -200 830 -200 810 {lab=iref}
 C {devices/lab_pin.sym} -200 810 0 1 {name=l136 sig_type=std_logic lab=iref}

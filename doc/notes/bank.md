@@ -12,7 +12,7 @@ The window point is made in the bank by the mirror-diode replica stack (now at h
 
 ## Currents at tt
 
-Supply bench at tt, extracted amplifier (`signoff sim signoff/channel.toml supply --corner tt`), and device currents from the same deck:
+Supply bench at tt, extracted amplifier (`signoff sim signoff/channel.toml supply --corner tt`), and device currents from the same deck. The device currents were read with the first 4/8 outputs, and the devices on `vbn` now run at L = 8 on the L = 20 line of the 4/20 outputs (doc/notes/bank-dark-matching.md), so their currents are trimmed at tt only.
 
 | part | line | current, uA |
 |---|---|---|
@@ -22,7 +22,7 @@ Supply bench at tt, extracted amplifier (`signoff sim signoff/channel.toml suppl
 | bank | window stack | 3.2 |
 | bank | window follower tail | 14 |
 | bank | outputs to the columns | 64 x 1.00 |
-| bank | all, with 64 outputs loaded | 92.6 |
+| bank | all, with 64 outputs loaded | 92.9 |
 | column_bias | replica source MPREP (part of the amplifier's 50) | 5.1 |
 | column_bias | `vcn` (MPCN into two 0.79/2.8 diodes) | 4.9 |
 | column_bias | `vcp` (MNCP out of two 1.6/2.7 diodes) | 5.0 |
@@ -33,37 +33,37 @@ Supply bench at tt, extracted amplifier (`signoff sim signoff/channel.toml suppl
 
 | figure | value, uA | limit |
 |---|---|---|
-| idd_ua, one column with a bank of its own | 165.6 | 170 |
-| bank_ua | 92.6 | 100 |
-| column_ua | 73.0 | |
+| idd_ua, one column with a bank of its own | 166.2 | 170 |
+| bank_ua | 92.9 | 100 |
+| column_ua | 73.2 | |
 | column_ua without the present trim_dac (13.8) | 59.2 | |
-| column_share_ua | 74.4 | 67.7 |
+| column_share_ua | 74.7 | 67.7 |
 | column_share_ua with a 3 uA DAC in place of the present one | 63.6 | 67.7 |
 
 The bank's outputs count in the bank, also the one that the column's P diode carries, so bank_ua plus column_ua is idd_ua. Against the plan's lines, the column's cascode gates take 9.9 uA (10), its rebuilt references 0.94 uA (3), and the comparator and shifters under 0.1 nA in read mode (0.1 uA). The present trim_dac still dumps its halves, so supply_column stays open until the new DAC lands.
 
 ## Figures
 
-Every run is on the extracted amplifier with the other cells from their schematics, `signoff sim signoff/channel.toml BENCH --corner CORNER` (cal with `--samples 0`). Dc, ac, settle, startup, window_loop, psrr, supply and noise ran on the final cells, with RF's body on vdd. Cal and model ran before that change, which moves no DC level.
+Every run is on the extracted amplifier with the other cells from their schematics, `signoff sim signoff/channel.toml BENCH --corner CORNER` (cal with `--samples 0`). Dc, ac, settle, startup, window_loop, psrr, supply, model, cal and noise ran on the final cells, with the 4/20 outputs and RF's body on vdd.
 
 | row | tt | ss_hot | ss_cold | ff_cold | sf_cold | limit |
 |---|---|---|---|---|---|---|
 | gain | 7.990 | 7.978 | 7.983 | | | 7.76 to 8.24 |
-| linearity, % | 0.134 | 0.325 | 0.202 | | | 0.5 |
-| bandwidth, MHz | 7.71 | 6.21 | 8.28 | | | 6 |
-| settling, ns | 217 | 292 | 282 | | | 300 |
-| startup, uA (with the supply, late) | 4.80, 4.77 | 4.62, 4.29 | 4.46, 4.24 | 4.99, 4.99 | 4.31, 4.30 | 3.5 to 7 |
-| window_phase_margin, deg | 106.6 | 109.0 | 108.7 | 104.7 | 110.6 | 60 |
-| window_phase_margin_64, deg (1 kHz loop gain, dB) | 100.8 (15.1) | none (-11.6) | 173.3 (0.1) | none (-1.4) | none (-6.4) | 60 |
-| supply, uA | 165.6 | | | | | 170 |
-| psrr_100k, nA | 31.7 | 41.2 | 36.9 | 30.4 | 37.2 | 40 |
-| psrr_1m, nA | 126.9 | 143.1 | 159.1 | 120.1 | 152.0 | 40 |
-| noise, nA rms | 13.69 | | | | | 15 (stretch) |
-| offset_corners, uA | -0.159 | | | | | -0.6 to 0.6 |
+| linearity, % | 0.130 | 0.350 | 0.183 | | | 0.5 |
+| bandwidth, MHz | 7.74 | 6.23 | 8.33 | | | 6 |
+| settling, ns | 215 | 290 | 279 | | | 300 |
+| startup, uA (with the supply, late) | 4.81, 4.80 | 4.63, 4.42 | 4.48, 4.43 | 5.00, 5.00 | 4.31, 4.31 | 3.5 to 7 |
+| window_phase_margin, deg | 106.8 | 109.0 | 108.4 | 105.1 | 110.9 | 60 |
+| window_phase_margin_64, deg (1 kHz loop gain, dB) | 100.8 (15.1) | none (-11.4) | 173.7 (0.1) | 134.4 (3.1) | none (-5.8) | 60 |
+| supply, uA | 166.2 | | | | | 170 |
+| psrr_100k, nA | 27.7 | 34.1 | 33.7 | 26.7 | 34.3 | 40 |
+| psrr_1m, nA | 117.0 | 140.2 | 145.6 | 104.4 | 137.6 | 40 |
+| noise, nA rms | 13.62 | | | | | 15 (stretch) |
+| offset_corners, uA | -0.396 | | | | | -0.6 to 0.6 |
 
-The amplifier alone (`signoff sim signoff/amp.toml amp_ac --corner tt`) reads 7.95 MHz. The model bench at tt reads a code error of 0, and frame figures of 1.183 uA before and 0.671 uA after calibration (0.928 and 0.157 with the old bias cell), which doc/notes/bank-dark-matching.md explains. The output resistance row, already open, reads 3.61 MOhm at tt and 0.66 at ss_hot (4.19 and 0.68 before).
+The amplifier alone (`signoff sim signoff/amp.toml amp_ac --corner tt`) reads 7.95 MHz. The model bench at tt reads a code error of 0, and frame figures of 1.030 uA before and 0.454 uA after calibration (1.183 and 0.671 with the 4/8 outputs, 0.928 and 0.157 with the old bias cell), which doc/notes/bank-dark-matching.md explains. The output resistance row, already open, reads 3.69 MOhm at tt and 0.61 at ss_hot (3.61 and 0.66 with the 4/8 outputs).
 
-Settling at ss_hot and ss_cold has only 8 to 18 ns of margin. The array lines run at 5 uA each within the 10 uA budget, and doc/notes/column-cascode-lines.md records what we tried. The noise row is met at tt (13.69 nA against 15.09 before), since the window point is filtered in the bank and the replica sink's gate `vbs` is decoupled by 2 pF in the column.
+Settling at ss_hot and ss_cold has only 10 to 21 ns of margin. The array lines run at 5 uA each within the 10 uA budget, and doc/notes/column-cascode-lines.md records what we tried. The noise row is met at tt (13.69 nA against 15.09 before), since the window point is filtered in the bank and the replica sink's gate `vbs` is decoupled by 2 pF in the column.
 
 ## With 64 columns
 
@@ -71,7 +71,7 @@ The window_loop bench also joins the other 63 columns' load to `repm` (their dec
 
 ## Supply rejection
 
-RF's body is on vdd, so `vbp` follows a ripple on vdd, and the 100 kHz row is met at tt and ss_cold and missed at ss_hot by 1.2 nA. A capacitor from `vbp` to vdd would close it but needs a wake-up aid that none of our attempts provided without a cost elsewhere, and the 1 MHz row depends mainly on the amplifier (doc/notes/bank-supply-rejection.md).
+RF's body is on vdd, so `vbp` follows a ripple on vdd, and the 100 kHz row is met at every corner. With the 4/8 outputs it read 41.2 nA at ss_hot. A capacitor from `vbp` to vdd would help the 1 MHz row but needs a wake-up aid that none of our attempts provided without a cost elsewhere, and that row depends mainly on the amplifier (doc/notes/bank-supply-rejection.md).
 
 ## Ports
 

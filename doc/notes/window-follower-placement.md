@@ -34,7 +34,8 @@ We tried to make each column's source and sink agree by construction. The replic
 
 | run | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| narrow feed, 14 uA tail (kept), 1 kHz loop gain, dB | 15.1 | -11.6 | 0.1 | -1.6 | -6.4 |
+| narrow feed, 14 uA tail, 1 kHz loop gain, dB | 15.1 | -11.6 | 0.1 | -1.6 | -6.4 |
+| the same with the bank's 4/20 outputs (kept) | 15.1 | -11.4 | 0.1 | 3.1 | -5.8 |
 | units, 14 uA tail | 16.3 | 5.0 | 2.0 | 20.8 | -7.2 |
 | units, 16 uA tail | 17.5 | 5.1 | 3.3 | 22.0 | -5.2 |
 | units, 16 uA tail, phase margin with 64 columns, deg | 98.0 | 123.8 | 134.1 | 94.8 | none |
@@ -57,4 +58,4 @@ We did not keep the units, because they cost the settling row its margin at ss_c
 
 The slowest step is the +10 uA step from -5 to +5 uA. The PMOS units with the sink at its old width cost 19 ns, so the sink's width is not the cause. A 20 uA tail also read 173.9 uA on the supply row (limit 170), so only about 16 uA fits.
 
-The row stays open at the figures of the first table's first line. A fix has to lower the sinks' drain conductance at `vgp` near 0.2 V (a sink that keeps its current at a small drain voltage, or a window point that keeps `vgp` higher at sf_cold), and a matched source whose settling cost is recovered elsewhere.
+The row stays open at the figures of the first table's second line, with margins of 100.8, 173.7 and 134.4 degrees at tt, ss_cold and ff_cold. A fix has to lower the sinks' drain conductance at `vgp` near 0.2 V (a sink that keeps its current at a small drain voltage, or a window point that keeps `vgp` higher at sf_cold), and a matched source whose settling cost is recovered elsewhere.
