@@ -63,7 +63,7 @@ Every run is on the extracted amplifier with the other cells from their schemati
 
 The amplifier alone (`signoff sim signoff/amp.toml amp_ac --corner tt`) reads 7.95 MHz. The model bench at tt reads a code error of 0, and frame figures of 1.030 uA before and 0.454 uA after calibration (1.183 and 0.671 with the 4/8 outputs, 0.928 and 0.157 with the old bias cell), which doc/notes/bank-dark-matching.md explains. The output resistance row, already open, reads 3.69 MOhm at tt and 0.61 at ss_hot (3.61 and 0.66 with the 4/8 outputs).
 
-Settling at ss_hot and ss_cold has only 10 to 21 ns of margin. The array lines run at 5 uA each within the 10 uA budget, and doc/notes/column-cascode-lines.md records what we tried. The noise row is met at tt (13.69 nA against 15.09 before), since the window point is filtered in the bank and the replica sink's gate `vbs` is decoupled by 2 pF in the column.
+Settling at ss_hot and ss_cold has only 10 to 21 ns of margin. The array lines run at 5 uA each within the 10 uA budget, and doc/notes/column-cascode-lines.md records what we tried. The noise row is met at tt (13.62 nA against 15.09 before), since the window point is filtered in the bank and the replica sink's gate `vbs` is decoupled by 2 pF in the column.
 
 ## With 64 columns
 
