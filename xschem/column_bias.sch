@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 160 -70 0 1 {name=l28 sig_type=std_logic lab=ibias}
 N 140 -120 120 -120 {lab=vdd}
 C {devices/lab_pin.sym} 120 -120 0 1 {name=l29 sig_type=std_logic lab=vdd}
 T {keeps the diode's noise off vbp. Its well is on vdd, so vbp follows vdd ripple.} 210 -140 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -460 0 0 {name=MPREP W=8.4 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -460 0 0 {name=MPREP W=9.07 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 420 -490 420 -510 {lab=vdd}
 C {devices/lab_pin.sym} 420 -510 0 1 {name=l30 sig_type=std_logic lab=vdd}
 N 380 -460 360 -460 {lab=vbp}
@@ -99,7 +99,7 @@ N 420 -430 420 -410 {lab=vgn}
 C {devices/lab_pin.sym} 420 -410 0 1 {name=l32 sig_type=std_logic lab=vgn}
 N 420 -460 440 -460 {lab=vdd}
 C {devices/lab_pin.sym} 440 -460 0 0 {name=l33 sig_type=std_logic lab=vdd}
-T {replica source, 5.1 uA, so the amplifier draws 50 uA} 450 -480 0 0 0.16 0.16 {}
+T {replica source, 5.5 uA: the input branch then reaches 5 uA at ss_hot, which the bandwidth row needs} 450 -480 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -460 0 0 {name=MPCN W=8.1 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 660 -490 660 -510 {lab=vdd}
 C {devices/lab_pin.sym} 660 -510 0 1 {name=l34 sig_type=std_logic lab=vdd}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 1320 -410 0 1 {name=l40 sig_type=std_logic lab=vbk}
 N 1320 -460 1340 -460 {lab=vdd}
 C {devices/lab_pin.sym} 1340 -460 0 0 {name=l41 sig_type=std_logic lab=vdd}
 T {0.5 uA for the kicked sinks} 1350 -480 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -460 0 0 {name=MPSR W=0.7 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -460 0 0 {name=MPSR W=0.756 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 1140 -490 1140 -510 {lab=vdd}
 C {devices/lab_pin.sym} 1140 -510 0 1 {name=l42 sig_type=std_logic lab=vdd}
 N 1100 -460 1080 -460 {lab=vbp}
@@ -129,7 +129,7 @@ N 1140 -430 1140 -410 {lab=vbs}
 C {devices/lab_pin.sym} 1140 -410 0 1 {name=l44 sig_type=std_logic lab=vbs}
 N 1140 -460 1160 -460 {lab=vdd}
 C {devices/lab_pin.sym} 1160 -460 0 0 {name=l45 sig_type=std_logic lab=vdd}
-T {0.48 uA for the sink reference, narrow, so set by simulation} 1170 -480 0 0 0.16 0.16 {}
+T {0.52 uA for the sink reference, scaled with MPREP; narrow, so set by simulation} 1170 -480 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1520 -460 0 0 {name=MPCP[1..2] W=1.6 L=2.7 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 N 1540 -490 1540 -510 {lab=vdd}
 C {devices/lab_pin.sym} 1540 -510 0 1 {name=l46 sig_type=std_logic lab=vdd}
