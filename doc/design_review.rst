@@ -362,3 +362,131 @@ signoff/channel.toml`` on the extracted amplifier.
      - row model at every corner (0 codes); the model's LSB 10 % high or
        low moves its code by 2 or 3 (doc/notes/model.md); the fault
        level_up_code_swap must fail the row
+
+The channel as one column of an array
+-------------------------------------
+
+The plan's step 4 (the bias bank shared by 64 columns, supply rejection,
+damping at the swing ends and over-range) was reviewed from the
+specification and the changed plan alone (AR1 to AR5), and the work on the
+channel of step 3 was read and run before it was built (R1 to R7). The
+figures come from ``signoff run signoff/channel.toml`` on the extracted
+amplifier unless a row names a note; what is still open stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - AR1
+     - one channel with a bank of its own: 50 + 10 + 5 + 0.1 uA of column
+       and up to 150 uA of bank give 215 uA against the 170 uA row
+     - serious
+     - the bank is held to 100 uA at tt with 64 columns attached; the
+       column keeps 50 uA of amplifier, 10 uA of cascode gates, 3 uA of
+       rebuilt biases and 3 uA of DAC without dumped halves
+     - rows supply and supply_column; the supply bench prints the bank,
+       the column and the column's share apart (doc/notes/bank.md)
+   * - AR2
+     - 10 mV at 1 MHz on vdd: the N input device's p-well on its deep
+       n-well carries about 45 fF of junction from col to vdd, which the
+       schematic lacks
+     - serious
+     - the deep n-well stays on vdd, because its current opposes the
+       output-side ripple; the psrr bench adds the part of the kit's
+       junction that the extraction does not carry
+     - rows psrr_100k and psrr_1m (psrr_1m open);
+       doc/notes/supply-rejection.md
+   * - AR3
+     - 64 columns stepping together move 2.9 mA through the rails; a gate
+       voltage sent from the bank carries the drop into the dark source
+       of a quiet column, 0.2 uA per millivolt
+     - serious
+     - every gate whose source sits on a rail is rebuilt in the column
+       from a 1 uA current of the bank; only col-referred lines (repm)
+       and the dark source's cascode gate go out as voltages
+     - array bench with the rails along 64 columns at a 60 um pitch and
+       60 stand-in columns of kit devices, rows array_settle and
+       crosstalk; the fault bank_output_length on supply_column
+   * - AR4
+     - the bank's 10 kHz window filter needs about 60 us from a
+       discharged capacitor, beyond the start-up row's 10 us
+     - serious
+     - a transmission gate bypasses the filter's resistor until a timer
+       on the bank's reference crosses an inverter 10 to 30 us after the
+       reference is up
+     - row startup at every corner, with the reference on time and 5 us
+       late (doc/notes/bank-startup.md)
+   * - AR5
+     - one column's pd turning off the shared bank
+     - serious
+     - the modes are not built yet; the bank has no column-side control,
+       and a column's own nodes are the only place a later pd may act
+     - listed for the modes step
+   * - R1
+     - 98 uA of the first cut's 150.2 uA made gate voltages; 20 uA array
+       cascode lines bought settling, 2.6 uA ones lost it (548 ns)
+     - serious
+     - cascode lines at 5 uA each with small bypass capacitors; the rest
+       moved into the bank
+     - rows settling and supply_column; doc/notes/column-cascode-lines.md
+   * - R2
+     - 10 mV on vdd gave 112 nA at 100 kHz and 1,133 nA at 1 MHz on the
+       load; with the filter, 117 nA at 1 MHz stayed, most of it from the
+       output side
+     - serious
+     - split by small-signal runs: RP's and RF's bodies and the P input
+       node's capacitance to quiet nodes, out's capacitance to vdd, and
+       the dark-source gate's tracking; RF over an n-well on vdd and a
+       70 fF cancellation capacitor from vdd to col
+     - rows psrr_100k, psrr_1m (open); doc/notes/supply-rejection.md,
+       doc/notes/bank-supply-rejection.md
+   * - R3
+     - the ac bench ran at zero input only; the step to +5 uA overshot
+       8.4 % at ss_cold (zeta about 0.59)
+     - serious
+     - RP and RN set for zeta of at least 0.71 at the swing-end current
+       from the units' measured gm and capacitances, drawn as the strips
+       they are; the ac bench runs at -5, 0 and +5 uA
+     - rows peaking (three points) and overshoot (open at ss_cold after
+       the bank, doc/notes/bandwidth-bank.md); doc/notes/compensation.md
+   * - R4
+     - after 1 us at +10 uA the step to -5 uA took 300.2 ns at ss_hot
+     - serious
+     - the column's jump kicks vgn and vgp through the input devices;
+       a drawn out-to-vgp comb of 5.6 fF returns that charge
+     - row overrange at every corner; doc/notes/compensation.md
+   * - R5
+     - noise 15.09 nA against the 15 nA stretch row, with the window
+       stack and the replica sink among the contributors
+     - minor
+     - the window point is filtered in the bank and the sink's gate is
+       decoupled by 2 pF in the column
+     - stretch row noise at tt
+   * - R6
+     - the start-up figure was read at one time step, where the input
+       branch flips by 0.08 uA
+     - minor
+     - the figures are averages over the last microsecond, the late
+       reference read 10 us after it arrives
+     - row startup
+   * - R7
+     - the locked goals named the model bench's own figures, which a run
+       does not list
+     - minor
+     - the lock now names the own rows' figures, and the two tool rows
+       are gone
+     - goals spec.model_fpn_before and spec.model_fpn_after
+   * - R8
+     - with 63 columns on repm the shared follower carries their summed
+       replica source and sink difference (-0.25 to +0.49 uA a column)
+     - serious
+     - not closed: matched units met four corners but cost the settling
+       row at ss_cold, and a follower in each column missed settling
+     - row window_phase_margin_64 (open);
+       doc/notes/window-follower-placement.md
