@@ -22,6 +22,6 @@ The 5 pF and 2 pF rows also carried the matched replica units of doc/notes/windo
 
 CBP starts at 0 V after the supply ramp and must charge to the diode's VSG (1.9 V at tt). The bank's 1 uA does that at about 0.16 V/us with 5 pF, and the last part of the approach is slow as well, because the diode's gm at 1 uA is only about 2.5 uS. With the reference 5 us late, the startup row reads the input branch while the column is still waking up.
 
-MPWU was a 1/2 PMOS from `ibias` to vss with its gate on `vbpc` and its own well on its source. It pulls `ibias` down while it sits near vdd and stops one threshold above `vbpc`. With it, 2 pF met the startup row at every corner (3.5 and 5 pF still missed at ss_cold and sf_cold). At rest `ibias` sits only 0.5 to 0.7 V above `vbpc`, though, and at ss_hot MPWU's leakage moved the dark level enough to lift the code-24 linearity from 0.324 % to 0.565 % (dc deck at ss_hot re-run by hand, with and without MPWU). With its well on vdd, the body effect stopped the pull-down too early (5 pF, late reference at tt 1.90 uA).
+MPWU was a 1/2 PMOS from `ibias` to vss with its gate on `vbpc` and its own well on its source. It pulls `ibias` down while it sits near vdd and stops one threshold above `vbpc`. With it, 2 pF met the startup row at every corner (3.5 and 5 pF still missed at ss_cold and sf_cold). At rest `ibias` sits only 0.5 to 0.7 V above `vbpc`, though, and at ss_hot MPWU's leakage moved the dark level enough to lift the code-24 linearity from 0.324 % to 0.565 % (the dc deck at ss_hot run again directly, with and without MPWU). With its well on vdd, the body effect stopped the pull-down too early (5 pF, late reference at tt 1.90 uA).
 
 A capacitor on `vbp` needs a wake-up aid that is off by more than a threshold at rest, for example one switched by the bank's power-up timer, which would add a pin to `bank` and `column_bias`. We left that for a later change, so psrr_1m stays open. Most of the 1 MHz figure enters on the amplifier's side (its compensation resistor's body and the node `col`).

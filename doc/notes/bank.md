@@ -107,3 +107,7 @@ RF's body is on vdd, so `vbp` follows a ripple on vdd, and the 100 kHz row is me
 ## Notes for the array bench
 
 Each column's `repm` decoupling (1 pF), replica diodes and `vgn`/`vgp` capacitors load the shared line, and each column's source and sink difference flows in it. `vbpc` carries only gate capacitance. The 63 tied outputs in the channel top stand in for the other columns' P diodes on the bank's vss only. The model bench takes each column as a mismatch sample of bank and column together, so the bank's mismatch appears per column there, which the shared bank of a real array does not do.
+
+## After the merge with the damped amplifier
+
+With the amplifier's compensation set for the swing ends, the bandwidth at ss_hot fell to 5.86 MHz, so the replica source MPREP and the sink reference feed MPSR were made 8 % wider (9.07/20 and 0.756/20, about 5.5 uA in the replica). The figures above predate that change; doc/notes/bandwidth-bank.md has the runs, and the README the sign-off run's figures.

@@ -46,7 +46,7 @@ Runs: `signoff sim signoff/channel.toml window_loop --corner CORNER`, extracted 
 
 What is left is the sink's drain conductance. `vgp` follows `repm` one VSG lower, so each column's sinks load `repm` with their output conductance, and at sf_cold `vgp` sits at 0.20 V, in the knee of the sink's curve, where 63 columns outweigh the follower's gm. The reference diode MNSR sits at VDS = VGS, about 0.7 V higher than the sinks there, so the same knee also leaves a systematic difference.
 
-We did not keep the units, because they cost the settling row its margin at ss_cold. The settle deck of the signoff run at ss_cold, re-run by hand with edited cells (extracted amplifier):
+We did not keep the units, because they cost the settling row its margin at ss_cold. The settle deck of the signoff run at ss_cold, run again directly with edited cells (extracted amplifier):
 
 | cells | settling at ss_cold, ns |
 |---|---|
