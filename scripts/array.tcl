@@ -116,6 +116,29 @@ proc cells_of {text} {
     return $cells
 }
 
+# Nets of a column's ports at its position along the bank.
+proc column_pins {ports suffix position vmid current shared} {
+    set pins {}
+    foreach port $ports {
+        if {$port in {col out cmp}} {
+            lappend pins ${port}_$suffix
+        } elseif {$port eq "vmid"} {
+            lappend pins $vmid
+        } elseif {$port in {vdd vddi}} {
+            lappend pins vdd_$position
+        } elseif {$port eq "vss"} {
+            lappend pins vss_$position
+        } elseif {$port eq $current} {
+            lappend pins ${current}_$suffix
+        } elseif {$port in $shared} {
+            lappend pins ${port}_$position
+        } else {
+            lappend pins $port
+        }
+    }
+    return $pins
+}
+
 # STIMULUS
 # Steps among -5, 0 and +5 uA as in the settle bench, each plateau long
 # enough to end settled, after a first microsecond at zero.
@@ -269,24 +292,7 @@ if {[catch {
             lappend body "iin_$suffix far_$suffix in_$suffix dc 0 [step_source 1 $plateau $step]"
         }
         lappend body "vin_$suffix in_$suffix 0 0"
-        set pins {}
-        foreach port $column_ports {
-            if {$port in {col out cmp}} {
-                lappend pins ${port}_$suffix
-            } elseif {$port eq "vmid"} {
-                lappend pins vmidc_$suffix
-            } elseif {$port in {vdd vddi}} {
-                lappend pins vdd_$position
-            } elseif {$port eq "vss"} {
-                lappend pins vss_$position
-            } elseif {$port eq $current} {
-                lappend pins ${current}_$suffix
-            } elseif {$port in $shared} {
-                lappend pins ${port}_$position
-            } else {
-                lappend pins $port
-            }
-        }
+        set pins [column_pins $column_ports $suffix $position vmidc_$suffix $current $shared]
         lappend body "x$suffix $pins column"
         lappend body "vsense_$suffix vmidc_$suffix vmid_$position 0" "ccmp_$suffix cmp_$suffix 0 5f"
     }
@@ -304,24 +310,7 @@ if {[catch {
         }
         lappend body "ipix_$suffix far_$suffix 0 [expr {5e-6 * $count}]" \
             "iin_$suffix far_$suffix 0 dc 0 [step_source $count $plateau $step]"
-        set pins {}
-        foreach port $column_ports {
-            if {$port in {col out cmp}} {
-                lappend pins ${port}_$suffix
-            } elseif {$port eq "vmid"} {
-                lappend pins vmid_$position
-            } elseif {$port in {vdd vddi}} {
-                lappend pins vdd_$position
-            } elseif {$port eq "vss"} {
-                lappend pins vss_$position
-            } elseif {$port eq $current} {
-                lappend pins ${current}_$suffix
-            } elseif {$port in $shared} {
-                lappend pins ${port}_$position
-            } else {
-                lappend pins $port
-            }
-        }
+        set pins [column_pins $column_ports $suffix $position vmid_$position $current $shared]
         lappend body "x$suffix $pins column_x$count"
     }
 

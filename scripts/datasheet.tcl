@@ -208,6 +208,7 @@ proc characteristics {rows values table} {
         set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         set status [expr {[dict exists $table $about] ? [dict get $table $about status] : "not in the run's table"}]
+        if {[dict get $row kind] eq "goal"} {set status "recorded as a goal, with no bound"}
         if {[dict exists $values $name]} {
             set entries [dict get $values $name]
         } elseif {[dict get $row kind] eq "goal" && [llength [set entries [printed_values $name]]] > 0} {
@@ -415,18 +416,25 @@ proc main {} {
         if {[dict get $row kind] ne "spec"} continue
         set row
     }]
+    # A goal on spec.ROW records the row's figures, so it is printed from them.
     set descriptions {
-        model.fpn_before_ua {rms column offset over the model's 256-column frame, before trim}
-        model.fpn_after_ua {rms column offset over the same frame, after calibration}
+        model_fpn_before {rms column offset over the model's 256-column frame, before trim}
+        model_fpn_after {rms column offset over the same frame, after calibration}
     }
     set goals [lmap row $locked {
         if {[dict get $row kind] ne "goal"} continue
         set figure [dict get $row figure]
-        if {[dict exists $descriptions $figure]} {
-            dict set row about [dict get $descriptions $figure]
+        set name [expr {[string match spec.* $figure] ? [string range $figure 5 end] : $figure}]
+        foreach own_row $rows {
+            if {[dict get $own_row kind] eq "spec" && [dict get $own_row name] eq $name} {
+                dict set row figure [dict get $own_row figure]
+            }
+        }
+        if {[dict exists $descriptions $name]} {
+            dict set row about [dict get $descriptions $name]
             dict set row unit uA
         }
-        dict set row name $figure
+        dict set row name $name
     }]
 
     plot_transfer $spec $plots $work

@@ -100,6 +100,24 @@ proc measure::linefit {xs ys full_scale} {
         deviation_pct [expr {100.0 * $worst / $full_scale}]]
 }
 
+# Columns of one waveform: equal lengths of at least 10 samples, and time
+# that increases from sample to sample.
+proc measure::check_columns {what times args} {
+    set count [llength $times]
+    set equal [expr {$count >= 10}]
+    foreach column $args {
+        if {[llength $column] != $count} {set equal 0}
+    }
+    if {!$equal} {
+        error "$what needs equal time, input and output columns of at least 10 samples"
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $times $index] <= [lindex $times [expr {$index - 1}]]} {
+            error "time does not increase at sample $index"
+        }
+    }
+}
+
 # SETTLING
 
 # Splits a piecewise-constant input into plateaus. A sample joins the
@@ -159,14 +177,7 @@ proc measure::settle {times inputs outputs args} {
         set outputs [lrange $outputs $first end]
     }
     set count [llength $times]
-    if {$count < 10 || [llength $inputs] != $count || [llength $outputs] != $count} {
-        error "settling needs equal time, input and output columns of at least 10 samples"
-    }
-    for {set index 1} {$index < $count} {incr index} {
-        if {[lindex $times $index] <= [lindex $times [expr {$index - 1}]]} {
-            error "time does not increase at sample $index"
-        }
-    }
+    check_columns settling $times $inputs $outputs
     set low [tcl::mathfunc::min {*}$inputs]
     set high [tcl::mathfunc::max {*}$inputs]
     set span [expr {$high - $low}]
@@ -314,15 +325,7 @@ proc measure::final_for {finals level tolerance} {
 proc measure::disturbance {times inputs outputs args} {
     set options [dict merge {after 300e-9 tail 0.1 tolerance_fraction 0.02} $args]
     dict with options {}
-    set count [llength $times]
-    if {$count < 10 || [llength $inputs] != $count || [llength $outputs] != $count} {
-        error "the disturbance needs equal time, input and output columns of at least 10 samples"
-    }
-    for {set index 1} {$index < $count} {incr index} {
-        if {[lindex $times $index] <= [lindex $times [expr {$index - 1}]]} {
-            error "time does not increase at sample $index"
-        }
-    }
+    check_columns "the disturbance" $times $inputs $outputs
     set span [expr {[tcl::mathfunc::max {*}$inputs] - [tcl::mathfunc::min {*}$inputs]}]
     if {$span <= 0} {
         error "the input has no step"

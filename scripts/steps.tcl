@@ -10,15 +10,7 @@ namespace eval steps {
 # from the {input_level output} pairs of settled operating points. Returns
 # {first last level final} lists.
 proc steps::levels {times inputs finals tolerance_fraction} {
-    set count [llength $times]
-    if {$count < 10 || [llength $inputs] != $count} {
-        error "steps need equal time and input columns of at least 10 samples"
-    }
-    for {set index 1} {$index < $count} {incr index} {
-        if {[lindex $times $index] <= [lindex $times [expr {$index - 1}]]} {
-            error "time does not increase at sample $index"
-        }
-    }
+    measure::check_columns steps $times $inputs
     set span [expr {[tcl::mathfunc::max {*}$inputs] - [tcl::mathfunc::min {*}$inputs]}]
     if {$span <= 0} {
         error "the input has no step"

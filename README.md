@@ -27,30 +27,39 @@ The figures come from `signoff run signoff/channel.toml`, in which the amplifier
 
 | parameter | tt | worst corner | limit | source |
 |---|---|---|---|---|
-| current gain, at codes 24, 32 and 40 | 8.015 | 7.988 (sf_cold), 8.019 (ss_cold) | 7.76 to 8.24 | dc, extracted amp |
-| deviation from best-fit line, % of 40 uA | 0.075 | 0.318 (ss_hot) | 0.5 | dc, extracted amp |
-| -3 dB bandwidth, MHz | 8.04 | 6.54 (ss_hot) | at least 6 | ac, extracted amp |
-| -3 dB bandwidth of the amplifier alone, MHz | 8.30 | 6.75 (ss_hot) | at least 6 | amp_ac in signoff/amp.toml, extracted amp |
-| gain peaking, dB | 0 | 0 | 1.0 | ac, extracted amp |
-| settling to 0.1 %, ns | 182 | 257 (ss_cold) | 300 | settle, extracted amp |
-| input-branch current after supply ramp, uA (reference with the supply, and 5 us late) | 4.88, 4.80 | 4.23 (sf_cold) | 3.5 to 7.0 | startup, extracted amp |
-| offset after calibration, uA | -0.155 | -0.340 (tt, 30 mismatch samples) | -0.6 to 0.6 | cal, extracted amp with trim_sar in d_cosim |
-| offset before trim, uA, 30 samples | sigma 0.726 | -1.37 to 1.63 | sigma at most 1.0 (stretch) | cal, extracted amp |
-| supply current, uA | 150.2 | | 170 (tt only) | supply, extracted amp |
-| input-referred noise to 20 MHz, nA rms | 15.09, missed | | 15 (stretch, tt only) | noise, .noise estimate, extracted amp |
+| current gain, at codes 24, 32 and 40 | 7.988 | 7.974 (sf_cold), 7.995 (ff_cold) | 7.76 to 8.24 | dc, extracted amp |
+| deviation from best-fit line, % of 40 uA | 0.150 | 0.379 (ss_hot) | 0.5 | dc, extracted amp |
+| -3 dB bandwidth, MHz | 7.61 | 6.09 (ss_hot) | at least 6 | ac, extracted amp |
+| gain peaking at -5, 0 and +5 uA, dB | 0 | 0.022 (sf_cold) | 1.0 | ac, extracted amp |
+| settling to 0.1 %, ns | 222 | 275 (ss_hot) | 300 | settle, extracted amp |
+| overshoot of a full-scale step, % of the step | 3.57 | 6.30 (sf_cold), missed | 5 | settle, extracted amp |
+| recovery after 1 us at +10 uA, ns | 216 | 293 (ss_hot) | 300 | overrange, extracted amp |
+| input-branch current after supply ramp, uA (reference with the supply, and 5 us late) | 5.16, 5.16 | 4.60 (sf_cold) | 3.5 to 7.0 | startup, extracted amp |
+| offset after calibration, uA | -0.397 | -0.983 (tt, 30 samples), missed | -0.6 to 0.6 | cal, extracted amp with trim_sar in d_cosim |
+| offset after calibration at the corners without mismatch, uA | -0.397 | 1.172 (ss_cold), missed | -0.6 to 0.6 | cal, as above |
+| offset before trim, uA, 30 samples | sigma 1.208, missed | -2.92 to 2.14 | sigma at most 1.0 (stretch) | cal, extracted amp |
+| supply current, one column with a bank of its own, uA | 158.8 | | 170 (tt only) | supply, extracted amp |
+| supply current, one column with a 64th of its bank, uA | 67.3 | | 67.7 (tt only) | supply, extracted amp |
+| trim DAC supply current at code 32, uA | 2.87 | | 3 (tt only) | dac, schematic |
+| input-referred noise to 20 MHz, nA rms | 12.42 | | 15 (stretch, tt only) | noise, .noise estimate, extracted amp |
+| load ripple for 10 mV peak on vdd at 100 kHz, nA pp | 34.7 | 42.3 (sf_cold), missed | 40 | psrr, extracted amp |
+| load ripple for 10 mV peak on vdd at 1 MHz, nA pp | 49.9 | 55.8 (sf_cold), missed | 40 | psrr, extracted amp |
+| array: settling of three columns stepping together, ns | 286 | 294 (ss_hot) | 300 | array, extracted amp, 60 stand-in columns |
+| array: disturbance of a quiet column 300 ns after the step, nA | 34.7 | 98.5 (sf_cold), missed | 40 | array, as above |
 | calibrated code against a static code sweep, codes | 0 | 0 | 1 | trim, extracted amp with trim_sar in d_cosim |
-| whole channel settling after row changes, ns | 180 | 224 (ss_cold) | 300 | channel, extracted amp with trim_sar in d_cosim |
-| output resistance of amp and DAC at the swing ends, MOhm | 4.19, missed | 0.675 (ss_hot), missed | at least 5 (the plan's budget) | dc, extracted amp |
-| window follower phase margin, degrees | 118 | 114 (ff_cold) | at least 60 | window_loop, extracted amp |
-| model's calibrated code against the transistors', worst of 5 known currents, codes | 0 | 0 | 1 | model: model, against extracted amp with trim_sar in d_cosim |
-| rms column offset over the model's 256-column frame before trim, uA | 0.928 | 1.108 (ff_cold) | printed | model, columns from mismatch samples with extracted amp |
-| rms column offset over the same frame after calibration, uA | 0.157 | 0.188 (ff_cold) | printed | model, as above |
+| whole channel settling after row changes, ns | 218 | 274 (ss_hot) | 300 | channel, extracted amp with trim_sar in d_cosim |
+| output resistance of amp and DAC at the swing ends, MOhm | 3.17, missed | 0.554 (ss_hot), missed | at least 5 (the plan's budget) | dc, extracted amp |
+| window follower phase margin, one column, degrees | 106 | 104 (ff_cold) | at least 60 | window_loop, extracted amp |
+| window follower phase margin with 64 columns on repm, degrees | 101 | no loop gain at ss_hot and sf_cold, missed | at least 60 | window_loop, extracted amp |
+| model's calibrated code against the transistors', worst of 5 known currents, codes | 1 | 1 (tt) | 1 | model: model, against extracted amp with trim_sar in d_cosim |
+| rms column offset over the model's 256-column frame before trim, uA | 1.059 | 1.737 (ss_cold) | printed | model, columns from mismatch samples with extracted amp |
+| rms column offset over the same frame after calibration, uA | 0.457 | 1.177 (ss_cold), missed | 0.6 (own row) | model, as above |
 | failures of the logic bench | 0 | | 0 | logic: RTL and model in Icarus |
 | outputs unknown after reset | 0 | | 0 | logic: RTL in Icarus |
 | route and antenna violations of trim_sar | 0 | | 0 | flow: routed layout |
 | worst setup and hold slack, slow and fast corners, 5 % derate, ns | | 48.36 setup, 0.145 hold (fast) | at least 0 | flow: routed layout, OpenRCX parasitics |
 
-Offset after calibration at the other corners, without mismatch, lies between -0.163 uA (ff_cold) and -0.006 uA (ss_cold) (row offset_corners). Over the 30 samples its mean is -0.112 uA. Most of that lean comes from the bench's reference, whose 100 MOhm source resistance adds about 0.3 % to the 5 uA dark level. At a sigma of 0.726 uA before trim, about 0.0015 % of 256-column frames would hold a column outside the DAC's range of plus and minus 3.94 uA. The amplifier's layout is 60 x 165 um (9,850 um2), so it fits a column pitch of 60 um, and it passes DRC (KLayout's deck and Magic's full rules) and LVS. Every crossing of process, supply, temperature and resistor corner was run once outside CI by `make crossings` (doc/notes/crossings.md). Rows that are not met yet, and every part not built yet, are listed with their figures in `signoff/pending`. The two frame figures are recorded as goals of the locked limits, through the own rows `model_fpn_before` and `model_fpn_after` that read them.
+The supply bench splits the supply current at tt into the bank (92.9 uA with 64 columns attached) and one column, and the DAC draws no more than its output current and its unit bias. Every row marked missed stands in `signoff/pending` with its figures. The offset rows missed because the read-mode dark level now reaches the column through the bank's output and the column's P diode. Its ratio to the reference moves by -2 to +3 % over the corners and carries the outputs' mismatch, and the calibration, which steers the dark level away, can't remove it (doc/notes/bank-dark-matching.md). The shared window follower runs out of loop gain with 64 columns on `repm` at ss_hot and sf_cold, which sets the array's crosstalk there (doc/notes/window-follower-placement.md, doc/notes/array.md). The amplifier's layout is 58.1 x 145.8 um (8,470 um2), so it fits a column pitch of 60 um, and it passes DRC (KLayout's deck and Magic's full rules) and LVS; its over-range recovery relies on a 5.6 fF out-to-vgp comb that is drawn as wiring and so is simulated only from the extracted layout. Every crossing of process, supply, temperature and resistor corner was run once outside CI by `make crossings` on the first bias cell (doc/notes/crossings.md); it has not been run on the bank. The array bench places columns at a 60 um pitch with vdd and vss on 20 um of metal5 (0.086 Ohm a column) and stands in for 60 columns with the column's own netlist at m = 60 (doc/notes/array.md). The two frame figures are recorded as goals of the locked limits, through the own rows `model_fpn_before` and `model_fpn_after` that read them.
 
 The datasheet, `doc/datasheet.md`, is written by `make datasheet` from the spec folders of the last whole sign-off runs, with min, typical and max over the corners and samples and the source of every row.
 
@@ -63,7 +72,7 @@ make channel    # the main job: the whole channel at typical, printing its figur
 make test       # the tests: measurement and fit tests, then the whole sign-off
 ```
 
-`make test` needs the sign-off tool `signoff` on the path. It draws the amplifier, then runs `signoff run signoff/amp.toml` (DRC, LVS, extraction and the drawn amplifier's bandwidth at five corners) and `signoff run signoff/channel.toml` (every bench at tt, ss_hot, ss_cold, ff_cold and sf_cold, the 30-sample mismatch runs, the model bench at every corner, the logic bench and the flow, and the planted faults, on the extracted amplifier), and writes a copy of the datasheet into `build/datasheet/`. The last line of each run is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make test`.
+`make test` needs the sign-off tool `signoff` on the path. It draws the amplifier, then runs `signoff run signoff/amp.toml` (DRC, LVS, extraction and the drawn amplifier's bandwidth at five corners) and `signoff run signoff/channel.toml` (every bench at tt, ss_hot, ss_cold, ff_cold and sf_cold, among them the supply rejection and the array of one bank with four whole columns and 60 stand-ins, the 30-sample mismatch runs, the model bench at every corner, the logic bench and the flow, and the planted faults, on the extracted amplifier), and writes a copy of the datasheet into `build/datasheet/`. The last line of each run is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make test`.
 
 Other targets:
 
@@ -72,6 +81,7 @@ make model        # the model bench at tt: block runs, transistor and model cali
 make logic-bench  # the logic bench and the reset test in Icarus
 make flow         # trim_sar through the OpenROAD flow and its timing at the slow and fast corners
 make datasheet    # doc/datasheet.md and its plots, from build/signoff/channel/spec and build/signoff/amp/spec
+make bank64       # one bank with 64 whole columns at tt, run once outside CI (doc/notes/array.md)
 ```
 
 `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and resistor corner that the specification's ranges allow. It is run once outside CI, and its results are in doc/notes/crossings.md.
@@ -84,7 +94,9 @@ The flow needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Magic
 |---|---|
 | leaf cells (xschem schematic and symbol) | `xschem/CELL.sch`, `xschem/CELL.sym`, drawn; picture of the amplifier in `doc/amp_schematic.png` (`make schematic-png`) |
 | amplifier layout, one Magic Tcl script | `layout/amp.tcl`, run by `make layout` into `build/layout/`; picture in `doc/amp_layout.png` (`make layout-png`) |
-| channel top, hand-written SPICE | `spice/channel.spice` |
+| column and channel tops, hand-written SPICE | `spice/column.spice` (one column), `spice/channel.spice` (one column with a bank of its own) |
+| array bench, one bank with whole and stand-in columns | `scripts/array.tcl`, its measures in `scripts/measure.tcl`; doc/notes/array.md |
+| sheet typed out by a script | `xschem/trim_dac.sch`, written by `xschem/gen/trim_dac.py` |
 | calibration logic | `rtl/trim_sar.sv` |
 | real-number model of the channel | `model/channel_model.sv`; its bench `scripts/model.tcl` with decks in `benches/model/`; doc/notes/model.md |
 | logic bench and reset test | `benches/logic/`, run by `scripts/logic.tcl`; doc/notes/logic-bench.md |
