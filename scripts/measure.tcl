@@ -118,6 +118,19 @@ proc measure::check_columns {what times args} {
     }
 }
 
+# An output step must follow gain times its input step in sign and be at
+# least half of it, so that a dead or inverted channel cannot pass.
+proc measure::check_step {input_step output_step gain} {
+    if {$output_step * $input_step * $gain <= 0} {
+        error [format "output step %.4g has the wrong sign for input step %.4g" \
+            $output_step $input_step]
+    }
+    if {abs($output_step) < 0.5 * abs($gain * $input_step)} {
+        error [format "output step %.4g is under half of %g times the input step %.4g" \
+            $output_step $gain $input_step]
+    }
+}
+
 # SETTLING
 
 # Splits a piecewise-constant input into plateaus. A sample joins the
@@ -222,14 +235,7 @@ proc measure::settle {times inputs outputs args} {
         if {$previous_final ne ""} {
             set input_step [expr {$level - $previous_level}]
             set output_step [expr {$final - $previous_final}]
-            if {$output_step * $input_step * $gain <= 0} {
-                error [format "output step %.4g has the wrong sign for input step %.4g" \
-                    $output_step $input_step]
-            }
-            if {abs($output_step) < 0.5 * abs($gain * $input_step)} {
-                error [format "output step %.4g is under half of %g times the input step %.4g" \
-                    $output_step $gain $input_step]
-            }
+            check_step $input_step $output_step $gain
             # the step starts at the last sample of the previous plateau
             set edge_time [lindex $times [expr {$edge_from - 1}]]
             set limit [expr {$band * abs($output_step)}]

@@ -61,14 +61,7 @@ proc steps::overshoot {times inputs outputs finals args} {
             set input_step [expr {$level - $previous_level}]
             set output_step [expr {$final - $previous_final}]
             if {abs(abs($input_step) - $span) <= $tolerance} {
-                if {$output_step * $input_step * $gain <= 0} {
-                    error [format "output step %.4g has the wrong sign for input step %.4g" \
-                        $output_step $input_step]
-                }
-                if {abs($output_step) < 0.5 * abs($gain * $input_step)} {
-                    error [format "output step %.4g is under half of %g times the input step %.4g" \
-                        $output_step $gain $input_step]
-                }
+                measure::check_step $input_step $output_step $gain
                 set direction [expr {$output_step > 0 ? 1.0 : -1.0}]
                 set excursion 0.0
                 for {set index [expr {$previous_last + 1}]} {$index <= $last} {incr index} {
@@ -84,11 +77,7 @@ proc steps::overshoot {times inputs outputs finals args} {
     if {[llength $steps] == 0} {
         error "no step spans the whole input range"
     }
-    set worst 0.0
-    foreach step $steps {
-        set worst [expr {max($worst, [lindex $step 3])}]
-    }
-    return [dict create worst $worst steps $steps]
+    return [dict create worst [worst_of $steps] steps $steps]
 }
 
 # Recovery from the highest input level: for every step that leaves it,
@@ -120,14 +109,7 @@ proc steps::recovery {times inputs outputs finals args} {
             if {abs($previous_level - $high) <= $tolerance} {
                 set input_step [expr {$level - $previous_level}]
                 set output_step [expr {$final - $previous_final}]
-                if {$output_step * $input_step * $gain <= 0} {
-                    error [format "output step %.4g has the wrong sign for input step %.4g" \
-                        $output_step $input_step]
-                }
-                if {abs($output_step) < 0.5 * abs($gain * $input_step)} {
-                    error [format "output step %.4g is under half of %g times the input step %.4g" \
-                        $output_step $gain $input_step]
-                }
+                measure::check_step $input_step $output_step $gain
                 set edge_time [lindex $times $previous_last]
                 set settled_time $edge_time
                 for {set index $last} {$index > $previous_last} {incr index -1} {
@@ -149,9 +131,14 @@ proc steps::recovery {times inputs outputs finals args} {
     if {[llength $steps] == 0} {
         error "no step leaves the highest input level"
     }
+    return [dict create worst [worst_of $steps] steps $steps]
+}
+
+# Largest fourth field of a list of steps.
+proc steps::worst_of {steps} {
     set worst 0.0
     foreach step $steps {
         set worst [expr {max($worst, [lindex $step 3])}]
     }
-    return [dict create worst $worst steps $steps]
+    return $worst
 }
