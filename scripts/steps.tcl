@@ -6,11 +6,12 @@ namespace eval steps {
     namespace export overshoot recovery
 }
 
-# The plateaus of a piecewise-constant input, each with its final output
+# The plateaus of a piecewise-constant input (its output column checked
+# alongside), each with its final output
 # from the {input_level output} pairs of settled operating points. Returns
 # {first last level final} lists.
-proc steps::levels {times inputs finals tolerance_fraction} {
-    measure::check_columns steps $times $inputs
+proc steps::levels {times inputs outputs finals tolerance_fraction} {
+    measure::check_columns steps $times $inputs $outputs
     set span [expr {[tcl::mathfunc::max {*}$inputs] - [tcl::mathfunc::min {*}$inputs]}]
     if {$span <= 0} {
         error "the input has no step"
@@ -48,10 +49,7 @@ proc steps::levels {times inputs finals tolerance_fraction} {
 proc steps::overshoot {times inputs outputs finals args} {
     set options [dict merge {gain 8.0 tolerance_fraction 0.02} $args]
     dict with options {}
-    if {[llength $outputs] != [llength $times]} {
-        error "time and output columns differ in length"
-    }
-    lassign [levels $times $inputs $finals $tolerance_fraction] pieces tolerance span
+    lassign [levels $times $inputs $outputs $finals $tolerance_fraction] pieces tolerance span
     set steps {}
     set previous {}
     foreach piece $pieces {
@@ -92,13 +90,10 @@ proc steps::overshoot {times inputs outputs finals args} {
 proc steps::recovery {times inputs outputs finals args} {
     set options [dict merge {band 40e-9 hold 50e-9 gain 8.0 tolerance_fraction 0.02} $args]
     dict with options {}
-    if {[llength $outputs] != [llength $times]} {
-        error "time and output columns differ in length"
-    }
     if {$band <= 0} {
         error "the band must be positive"
     }
-    lassign [levels $times $inputs $finals $tolerance_fraction] pieces tolerance span
+    lassign [levels $times $inputs $outputs $finals $tolerance_fraction] pieces tolerance span
     set high [tcl::mathfunc::max {*}[lmap piece $pieces {lindex $piece 2}]]
     set steps {}
     set previous {}

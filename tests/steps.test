@@ -150,6 +150,11 @@ test overshoot-no-finals "final values are required" -body {
     steps::overshoot $t $i $o {}
 } -returnCodes error -match glob -result {*settled operating points are needed*}
 
+test overshoot-ragged "an output column shorter than the time column fails" -body {
+    lassign [waveform {{-5e-6 1e-6} {5e-6 1e-6}} $gain8 {lag 20e-9}] t i o
+    steps::overshoot $t $i [lrange $o 1 end] [finals_list $gain8]
+} -returnCodes error -match glob -result {*equal time, input and output columns*}
+
 # RECOVERY FROM OVER-RANGE
 # The highest plateau's final value is clipped at 60 uA. After each step out
 # of it the output lags with tau = 30 ns and is within 40 nA after
