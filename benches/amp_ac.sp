@@ -54,7 +54,7 @@ xbank iref ibias
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbpc repm
 + repm vdd 0 bank
 xbias ibias vbpc vbp vgn vgp repm vcp vcn vcpi vcni idac icmp vdd 0 column_bias
-xdark col calh calhb vbp vbpc vdd 0 dark_source
+xdark col 0 calh calhb vbp vbpc vdd 0 dark_source
 xdac out d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 idac vdd 0 trim_dac
 xload out vload 0 rload
 vsense vload vmid 0

@@ -10,6 +10,7 @@
 vddc vddc 0 {vdd}
 vddl vddl 0 {vdd}
 vlog vlog 0 {vlogic}
+vlogc vlogc 0 {vlogic}
 vbias vbias 0 {vdd}
 
 * system reference vmid through its source impedance
@@ -58,25 +59,24 @@ xload out vfar 0 rload
 cout out 0 0.3p
 vsense_inp out inp 0
 
-* enable, read mode until 1.65 us
-ven ensrc 0 PWL(0 0 1.65u 0 1.651u {vdd})
-ren ensrc en 1k
+* cal from 1.8 V logic through its level shifter, read mode until 1.65 us
+vcal calsrc 0 PWL(0 0 1.65u 0 1.651u {vlogic})
+rcal calsrc calin 1k
+xshift calin en enb vlog vddl 0 level_up
+cen en 0 10f
+cenb enb 0 5f
 
-* strobe from 1.8 V logic through a level shifter
+* strobe from 1.8 V logic, straight into the latch
 vstb stbsrc 0 PULSE(0 {vlogic} {tfirst-0.5n} 1n 1n 49n {tperiod})
-rstb stbsrc stbin 1k
-xshift stbin strobe strobeb vlog vddl 0 level_up
-cstrobeb strobeb 0 5f
+rstb stbsrc strobe 1k
+cstrobe strobe 0 10f
 
-* bias block sink, an NMOS mirror drain with 100 MOhm beside it
-ibref vbias nref 2u
-xmref nref nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmout ibias nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rleak ibias 0 100Meg
-cibias ibias 0 20f
+* BIAS
+.include $ROOT/benches/comparator_bias.spice
+xbias nbias ncas en enb vbias 0 comparator_bias
 
 * DUT
-xdut inp vmid strobe en q vddc ibias 0 comparator
+xdut inp vmid strobe en q vddc vlogc nbias ncas 0 comparator
 
 * next stage
 xdown q cmp vlog 0 level_down
@@ -85,9 +85,9 @@ ccmp cmp 0 5f
 * CONTROL
 .control
 set num_threads=1
-save v(inp) v(vmid) v(q) v(strobe) i(vddc) i(vsense_inp)
+save v(inp) v(vmid) v(q) v(strobe) i(vddc) i(vlogc) i(vsense_inp)
 tran 0.1n 12u 0 0.2n
-linearize v(inp) v(vmid) v(q) v(strobe) i(vddc) i(vsense_inp)
+linearize v(inp) v(vmid) v(q) v(strobe) i(vddc) i(vlogc) i(vsense_inp)
 
 let dt = 0.1n
 let vh = vecmax(v(strobe))/2
@@ -117,11 +117,18 @@ echo "input_cal_na = $&input_cal_na"
 let i0 = floor(1.45u/dt + 0.5)
 let i1 = floor(1.6u/dt + 0.5)
 let icmp_read_ua = -mean(i(vddc)[i0,i1])*1e6
+let icmp_read_vlogic_ua = -mean(i(vlogc)[i0,i1])*1e6
 echo "icmp_read_ua = $&icmp_read_ua"
+echo "icmp_read_vlogic_ua = $&icmp_read_vlogic_ua"
 let i0 = floor(1.90u/dt + 0.5)
 let i1 = floor(1.99u/dt + 0.5)
 let icmp_cal_ua = -mean(i(vddc)[i0,i1])*1e6
 echo "icmp_cal_ua = $&icmp_cal_ua"
+* the latch's current from vlogic over twenty whole strobe periods
+let i0 = floor(3u/dt + 0.5)
+let i1 = floor(5u/dt + 0.5)
+let icmp_cal_vlogic_ua = -mean(i(vlogc)[i0,i1])*1e6
+echo "icmp_cal_vlogic_ua = $&icmp_cal_vlogic_ua"
 
 * decision and input difference at every strobe
 let diff = vector(nstrobe)

@@ -20,13 +20,15 @@ vground vss 0 0
 rvmid vmid_source vmid 200
 vmid vmid_source 0 {vdd/2}
 
-* bias sinks, copies of the bias cell's mirrors: 1 uA for the DAC, 2 uA for the comparator
+* the DAC's 1 uA sink, a copy of the bias cell's mirror
 ibias vdd nbias 2.5u
 xmbias nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmdac iref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.1 L=4 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78
-xmcmp icmp nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ciref iref vss 10f
-cicmp icmp vss 10f
+
+* the comparator's bias, the dark level steered by cal
+.include $ROOT/benches/comparator_bias.spice
+xcbias cmp_nbias cmp_ncas cal_high cal_high_b vdd vss comparator_bias
 
 vclk clk_source 0 pulse(0 {vlogic} 0 1n 1n {tclk/2 - 1n} {tclk})
 rclk clk_source clk 100
@@ -83,7 +85,6 @@ cdone done vss 10f
 
 * LEVEL SHIFTERS
 xshift_cal cal cal_high cal_high_b vlogic vdd vss level_up
-xshift_strobe strobe strobe_high strobe_high_b vlogic vdd vss level_up
 xshift5 code5 d5 db5 vlogic vdd vss level_up
 xshift4 code4 d4 db4 vlogic vdd vss level_up
 xshift3 code3 d3 db3 vlogic vdd vss level_up
@@ -98,7 +99,7 @@ ccal_high_b cal_high_b vss 10f
 
 * DUT
 xdut out d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 iref vdd vss trim_dac
-xcmp out vmid strobe_high cal_high decision vdd icmp vss comparator
+xcmp out vmid strobe cal_high decision vdd vlogic cmp_nbias cmp_ncas vss comparator
 vsense out load 0
 xload load vmid vss rload
 cload out vss 0.3p

@@ -17,8 +17,8 @@ vsrc vsrc 0 {vdd}
 vinu inusrc 0 PULSE(0 {vlogic} 20n 1n 1n 49n {tperiod} 2)
 rinu inusrc inup 1k
 
-* 3.3 V comparator output into level_down
-vind indsrc 0 PULSE(0 {vdd} 20n 1n 1n 49n {tperiod} 2)
+* the comparator's latch output on vlogic into level_down
+vind indsrc 0 PULSE(0 {vlogic} 20n 1n 1n 49n {tperiod} 2)
 rind indsrc indn 1k
 
 * DUT

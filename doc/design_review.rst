@@ -490,3 +490,10 @@ amplifier unless a row names a note; what is still open stands in
        row at ss_cold, and a follower in each column missed settling
      - row window_phase_margin_64 (open);
        doc/notes/window-follower-placement.md
+   * - R9
+     - calibrating at tt, comparator bias, strobe shifter and the dumped
+       dark level draw 183 uA
+     - serious
+     - the dark level biases a 2.5 uA preamplifier, the latch runs on
+       vlogic; the review's read-mode short and memory are fixed
+     - row supply_cal; doc/notes/comparator-calibration-supply.md

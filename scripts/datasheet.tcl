@@ -133,7 +133,10 @@ proc status_of {status source} {
 # The supply bench's split between the bank and one column, at tt.
 proc supply_split {spec} {
     set names {idd_ua {one column with a bank of its own} bank_ua {the bank, with 64 columns attached}
-        column_ua {one column} column_share_ua {one column with a 64th of its bank}}
+        column_ua {one column} column_share_ua {one column with a 64th of its bank}
+        idd_cal_ua {one column with a bank of its own, while calibrating}
+        idd_cal_strobe_low_ua {the same, with strobe held low}
+        column_cal_ua {one column, while calibrating}}
     set path {}
     foreach file {command.log run.log} {
         set candidate [file join $spec supply tt $file]

@@ -6,7 +6,7 @@
 xbias ibias vbpc vbp vgn vgp repm vcp vcn vcpi vcni idac icmp vdd vss column_bias
 
 * DARK LEVEL
-xdark col calh calhb vbp vbpc vdd vss dark_source
+xdark col dump calh calhb vbp vbpc vdd vss dark_source
 
 * AMPLIFIER
 xamp col out vgn vgp repm vcp vcn vcpi vcni vddi vdd vss amp
@@ -25,8 +25,9 @@ xload out vmid vss rload
 
 * COMPARATOR
 xupcal cal calh calhb vlogic vdd vss level_up
-xupstrobe strobe strobeh strobehb vlogic vdd vss level_up
-xcmp out vmid strobeh calh decision vdd icmp vss comparator
+* The latch runs on vlogic and takes strobe as it comes. While cal is high the
+* dark level flows out of dump into the comparator's bias diode.
+xcmp out vmid strobe calh decision vdd vlogic dump icmp vss comparator
 xdown decision cmp vlogic vss level_down
 
 * WIRE LOAD
@@ -46,7 +47,8 @@ cwidac idac vss 5f
 cwicmp icmp vss 10f
 cwcalh calh vss 10f
 cwcalhb calhb vss 5f
-cwstrobe strobeh vss 10f
+cwstrobe strobe vss 10f
+cwdump dump vss 5f
 cwdecision decision vss 3f
 cwd5 d5 vss 3f
 cwd4 d4 vss 3f

@@ -206,16 +206,23 @@ C {devices/lab_pin.sym} 1140 510 0 1 {name=l74 sig_type=std_logic lab=vss}
 N 1140 460 1160 460 {lab=vss}
 C {devices/lab_pin.sym} 1160 460 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {1 uA} 1170 440 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 460 0 0 {name=MNCMP W=8 L=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
-N 1300 430 1300 410 {lab=icmp}
-C {devices/lab_pin.sym} 1300 410 0 1 {name=l76 sig_type=std_logic lab=icmp}
-N 1260 460 1240 460 {lab=vbk}
-C {devices/lab_pin.sym} 1240 460 0 1 {name=l77 sig_type=std_logic lab=vbk}
-N 1300 490 1300 510 {lab=vss}
-C {devices/lab_pin.sym} 1300 510 0 1 {name=l78 sig_type=std_logic lab=vss}
-N 1300 460 1320 460 {lab=vss}
-C {devices/lab_pin.sym} 1320 460 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {2 uA, only while calibrating} 1330 440 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2060 -460 0 0 {name=MPCMP1 W=0.6 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+N 2080 -490 2080 -510 {lab=vdd}
+C {devices/lab_pin.sym} 2080 -510 0 1 {name=l76 sig_type=std_logic lab=vdd}
+N 2040 -460 2020 -460 {lab=vbp}
+C {devices/lab_pin.sym} 2020 -460 0 1 {name=l77 sig_type=std_logic lab=vbp}
+N 2080 -430 2080 -390 {lab=xcmp}
+N 2080 -460 2100 -460 {lab=vdd}
+C {devices/lab_pin.sym} 2100 -460 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2060 -360 0 0 {name=MPCMP2 W=0.6 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+N 2040 -360 2020 -360 {lab=vbp}
+C {devices/lab_pin.sym} 2020 -360 0 1 {name=l135 sig_type=std_logic lab=vbp}
+N 2080 -360 2100 -360 {lab=vdd}
+C {devices/lab_pin.sym} 2100 -360 0 0 {name=l136 sig_type=std_logic lab=vdd}
+N 2080 -330 2080 -310 {lab=icmp}
+C {devices/lab_pin.sym} 2080 -310 0 1 {name=l78 sig_type=std_logic lab=icmp}
+T {0.2 uA for the comparator's cascode gate, on in
+both modes so that no switching reaches vbp} 2110 -490 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 460 0 0 {name=MNBK W=2 L=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 N 220 430 220 410 {lab=vbk}
 C {devices/lab_pin.sym} 220 410 0 1 {name=l80 sig_type=std_logic lab=vbk}

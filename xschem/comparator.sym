@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 140 60 140 {}
-L 4 -60 -20 -60 140 {}
-L 4 60 -20 60 140 {}
+L 4 -60 180 60 180 {}
+L 4 -60 -20 -60 180 {}
+L 4 60 -20 60 180 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=inp dir=inout}
 L 4 -80 0 -60 0 {}
 T {inp} -55 -6 0 0 0.2 0.2 {}
@@ -29,11 +29,17 @@ T {q} 55 -6 0 1 0.2 0.2 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=vdd dir=inout}
 L 4 -80 80 -60 80 {}
 T {vdd} -55 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=ibias dir=inout}
+B 5 -82.5 97.5 -77.5 102.5 {name=vlogic dir=inout}
 L 4 -80 100 -60 100 {}
-T {ibias} -55 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=vss dir=inout}
+T {vlogic} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=nbias dir=inout}
 L 4 -80 120 -60 120 {}
-T {vss} -55 114 0 0 0.2 0.2 {}
+T {nbias} -55 114 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=ncas dir=inout}
+L 4 -80 140 -60 140 {}
+T {ncas} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=vss dir=inout}
+L 4 -80 160 -60 160 {}
+T {vss} -55 154 0 0 0.2 0.2 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}
-T {@symname} -60 165 0 0 0.25 0.25 {}
+T {@symname} -60 205 0 0 0.25 0.25 {}

@@ -11,6 +11,7 @@ C {devices/iopin.sym} -140 -250 0 1 {name=p4 lab=vbp}
 C {devices/iopin.sym} -140 -100 0 1 {name=p5 lab=vbpc}
 C {devices/iopin.sym} -140 -400 0 1 {name=p6 lab=vdd}
 C {devices/iopin.sym} -240 200 0 1 {name=p7 lab=vss}
+C {devices/iopin.sym} -240 140 0 1 {name=p8 lab=dump}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MPS1 W=17 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 T {stack of two as MPREF, low gm/Id
 and 680 um2 for about 0.15% sigma} 260 -320 0 0 0.2 0.2 {}
@@ -21,8 +22,8 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 60 0 1 {name=MPCOL W=4 L=0.5 nf=1 model=
 T {PMOS so read mode
 has no on nfet} 240 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -140 60 0 0 {name=MPDUMP W=4 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
-T {dumps the current
-while calibrating} -320 110 0 0 0.2 0.2 {}
+T {steers the current into the
+comparator's bias while calibrating} -400 90 0 0 0.2 0.2 {}
 C {devices/capa.sym} 160 -120 0 0 {name=CWxd m=1 value=2f}
 C {devices/capa.sym} 160 -220 0 0 {name=CWxe m=1 value=2f}
 C {devices/capa.sym} 60 30 0 0 {name=CWyd m=1 value=3f}
@@ -54,7 +55,8 @@ N -120 -20 -120 30 {lab=yd}
 N 180 -20 180 30 {lab=yd}
 N 60 -20 60 0 {lab=yd}
 N 60 60 60 200 {lab=vss}
-N -120 90 -120 200 {lab=vss}
+N -120 90 -120 140 {lab=dump}
+N -240 140 -120 140 {lab=dump}
 N -240 200 200 200 {lab=vss}
 N 180 90 180 140 {lab=col}
 N 180 140 320 140 {lab=col}

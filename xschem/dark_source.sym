@@ -14,6 +14,9 @@ L 4 60 -20 60 80 {}
 B 5 77.5 -2.5 82.5 2.5 {name=col dir=inout}
 L 4 60 0 80 0 {}
 T {col} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=dump dir=inout}
+L 4 60 20 80 20 {}
+T {dump} 55 14 0 1 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=calh dir=inout}
 L 4 -80 0 -60 0 {}
 T {calh} -55 -6 0 0 0.2 0.2 {}

@@ -18,7 +18,7 @@ vcalh calh_source 0 0
 rcalh calh_source calh 1k
 vcalhb calhb_source 0 {vdd}
 rcalhb calhb_source calhb 1k
-vstrobe strobeh 0 0
+vstrobe strobe 0 0
 
 * code 32 on the DAC switches, true and complement, through 1 kOhm
 vd5 d5_source 0 {vdd}
@@ -56,7 +56,7 @@ xbank iref ibias
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbpc repm
 + repm vdd 0 bank
 xbias ibias vbpc vbp vgn vgp repm vcp vcn vcpi vcni idac icmp vdd 0 column_bias
-xdark dark calh calhb vbp vbpc vdd 0 dark_source
+xdark dark dump calh calhb vbp vbpc vdd 0 dark_source
 vsense_dark dark col 0
 xamp col out vgn vgp repm vcp vcn vcpi vcni vddi vdd 0 amp
 vsense_in vdd vddi 0
@@ -64,7 +64,7 @@ xdac dac d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 idac vdd 0 trim_dac
 vsense_dac dac out 0
 xload out vmid_channel 0 rload
 vsense vmid_channel vmid 0
-xcmp out vmid_channel strobeh calh decision vdd icmp 0 comparator
+xcmp out vmid_channel strobe calh decision vdd vlogic dump icmp 0 comparator
 xdown decision cmp vlogic 0 level_down
 vlogic_supply vlogic 0 {vlogic}
 ccmp cmp 0 5f

@@ -27,25 +27,25 @@ xload out vfar 0 rload
 cout out 0 0.3p
 vsense_inp out inp 0
 
-* calibration mode from 0.1 us, 400 ns ahead of the first strobe
-ven ensrc 0 pwl(0 0 0.1u 0 0.101u {vdd})
-ren ensrc en 1k
+* calibration mode from 0.1 us, 400 ns ahead of the first strobe, from 1.8 V
+* logic through the cal shifter
+vcal calsrc 0 pwl(0 0 0.1u 0 0.101u {vlogic})
+rcal calsrc calin 1k
+xshift calin en enb vlog vddl 0 level_up
+cen en 0 10f
+cenb enb 0 5f
 
-* strobe from 1.8 V logic through a level shifter
+* strobe from 1.8 V logic, straight into the latch
 vstb stbsrc 0 pulse(0 {vlogic} {tfirst - 0.5n} 1n 1n 49n {tperiod})
-rstb stbsrc stbin 1k
-xshift stbin strobe strobeb vlog vddl 0 level_up
-cstrobeb strobeb 0 5f
+rstb stbsrc strobe 1k
+cstrobe strobe 0 10f
 
-* bias block sink, an NMOS mirror drain with 100 MOhm beside it
-ibref vbias nref 2u
-xmref nref nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmout ibias nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rleak ibias 0 100Meg
-cibias ibias 0 20f
+* BIAS
+.include $ROOT/benches/comparator_bias.spice
+xbias nbias ncas en enb vbias 0 comparator_bias
 
 * DUT
-xdut inp vmid strobe en q vddc ibias 0 comparator
+xdut inp vmid strobe en q vddc vlog nbias ncas 0 comparator
 
 * next stage
 xdown q cmp vlog 0 level_down

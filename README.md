@@ -59,7 +59,7 @@ The figures come from `signoff run signoff/channel.toml`, in which the amplifier
 | route and antenna violations of trim_sar | 0 | | 0 | flow: routed layout |
 | worst setup and hold slack, slow and fast corners, 5 % derate, ns | | 48.36 setup, 0.145 hold (fast) | at least 0 | flow: routed layout, OpenRCX parasitics |
 
-The supply bench splits the supply current at tt into the bank (92.9 uA with 64 columns attached) and one column, and the DAC draws no more than its output current and its unit bias. Every row marked missed stands in `signoff/pending` with its figures. The offset rows missed because the read-mode dark level now reaches the column through the bank's output and the column's P diode. Its ratio to the reference moves by -2 to +3 % over the corners and carries the outputs' mismatch, and the calibration, which steers the dark level away, can't remove it (doc/notes/bank-dark-matching.md). The shared window follower runs out of loop gain with 64 columns on `repm` at ss_hot and sf_cold, which sets the array's crosstalk there (doc/notes/window-follower-placement.md, doc/notes/array.md). The amplifier's layout is 58.1 x 145.8 um (8,470 um2), so it fits a column pitch of 60 um, and it passes DRC (KLayout's deck and Magic's full rules) and LVS; its over-range recovery relies on a 5.6 fF out-to-vgp comb that is drawn as wiring and so is simulated only from the extracted layout. Every crossing of process, supply, temperature and resistor corner was run once outside CI by `make crossings` on the first bias cell (doc/notes/crossings.md); it has not been run on the bank. The array bench places columns at a 60 um pitch with vdd and vss on 20 um of metal5 (0.086 Ohm a column) and stands in for 60 columns with the column's own netlist at m = 60 (doc/notes/array.md). The two frame figures are recorded as goals of the locked limits, through the own rows `model_fpn_before` and `model_fpn_after` that read them.
+The supply bench splits the supply current at tt into the bank (92.9 uA with 64 columns attached) and one column, and the DAC draws no more than its output current and its unit bias. Every row marked missed stands in `signoff/pending` with its figures. The offset rows missed because the read-mode dark level now reaches the column through the bank's output and the column's P diode. Its ratio to the reference moves by -2 to +3 % over the corners and carries the outputs' mismatch, and the calibration, which runs with the dark level steered out of the column, can't remove it (doc/notes/bank-dark-matching.md). The shared window follower runs out of loop gain with 64 columns on `repm` at ss_hot and sf_cold, which sets the array's crosstalk there (doc/notes/window-follower-placement.md, doc/notes/array.md). The amplifier's layout is 58.1 x 145.8 um (8,470 um2), so it fits a column pitch of 60 um, and it passes DRC (KLayout's deck and Magic's full rules) and LVS; its over-range recovery relies on a 5.6 fF out-to-vgp comb that is drawn as wiring and so is simulated only from the extracted layout. Every crossing of process, supply, temperature and resistor corner was run once outside CI by `make crossings` on the first bias cell (doc/notes/crossings.md); it has not been run on the bank. The array bench places columns at a 60 um pitch with vdd and vss on 20 um of metal5 (0.086 Ohm a column) and stands in for 60 columns with the column's own netlist at m = 60 (doc/notes/array.md). The two frame figures are recorded as goals of the locked limits, through the own rows `model_fpn_before` and `model_fpn_after` that read them.
 
 The datasheet, `doc/datasheet.md`, is written by `make datasheet` from the spec folders of the last whole sign-off runs, with min, typical and max over the corners and samples and the source of every row.
 
@@ -120,7 +120,7 @@ Each 8-unit array is one bus instance, for example `MPU[1..8]`, which xschem net
 | vmid | in | analog | mid-rail reference from the system |
 | iref | in | analog | 5 uA reference current drawn by the system |
 | code[5:0] | in | 1.8 V | trim code; code c adds (c - 31.5) x 125 nA to out |
-| cal | in | 1.8 V | steers the dark level away and biases the preamplifier |
+| cal | in | 1.8 V | steers the dark level out of the column into the comparator, where it biases the preamplifier |
 | strobe | in | 1.8 V | comparator clock, evaluates while high |
 | cmp | out | 1.8 V | high when out is above vmid |
 | vdd | supply | | 3.0 to 3.6 V |
@@ -136,12 +136,12 @@ trim_sar adds `clk` (10 MHz), `rst_n`, `start` and `done`. A calibration begins 
 |---|---|
 | pixel | reset, transconductor and row select; 0 to 10 uA into the column |
 | bank | shared by 64 columns: takes iref, sends each column 1 uA for its P reference, makes the window point between P and N mirror-diode replicas, filters it at 10 kHz and holds the replica common node with the window follower |
-| column_bias | each column's own biases, rebuilt on its rails from the bank's current: dark-source gate, replica source and sink, the array cascode gates, the DAC's and comparator's sinks |
-| dark_source | cascoded PMOS mirror, 5 uA into the column, steered to vss while cal is high |
+| column_bias | each column's own biases, rebuilt on its rails from the bank's current: dark-source gate, replica source and sink, the array cascode gates, the DAC's sink and the comparator's cascode-gate source |
+| dark_source | cascoded PMOS mirror, 5 uA into the column, steered into the comparator's bias diode while cal is high |
 | amp | class AB push-pull current amplifier of gain 8, drawn in Magic (60 x 165 um) |
 | trim_dac | 6-bit sign-magnitude current-steering DAC, LSB 125 nA, plus and minus 31.5 LSB |
 | rload | 20 kOhm res_high_po from out to vmid |
-| comparator | preamplifier, StrongARM latch and set-reset latch; held in read mode, and sinks half an LSB from out while calibrating so that the residue is centred |
-| level_up | 1.8 V to 3.3 V shifter with true and complement outputs |
-| level_down | 3.3 V to 1.8 V shifter for cmp |
+| comparator | preamplifier on vdd with a 2.5 uA tail mirrored from the steered dark level, StrongARM latch and set-reset latch on vlogic clocked by strobe directly; held in read mode, and sinks half an LSB from out while calibrating so that the residue is centred |
+| level_up | 1.8 V to 3.3 V shifter with true and complement outputs, for the code bits and cal |
+| level_down | output buffer on vlogic for cmp, with a thick-oxide input |
 | trim_sar | SAR state machine, simulated inside ngspice through d_cosim |

@@ -29,7 +29,7 @@ Supply bench at tt, extracted amplifier (`signoff sim signoff/channel.toml suppl
 | column_bias | `vcpi`, `vcni` (through RCPI, RCNI from `vcp`, `vcn`) | 0 |
 | column_bias | sink reference `vbs`, kicked-sink reference `vbk` | 0.47 each |
 | column_bias | DAC's iref sink (counted in the DAC) | 1.0 |
-| column_bias | comparator's tail reference (calibration only) | 2.0, none in read mode |
+| column_bias | comparator's cascode-gate source (both modes, doc/notes/comparator-calibration-supply.md) | 0.2 |
 
 | figure | value, uA | limit |
 |---|---|---|
@@ -97,7 +97,7 @@ RF's body is on vdd, so `vbp` follows a ripple on vdd, and the 100 kHz row is me
 | repm | in | shared replica common node, decoupled here by 1 pF |
 | vcp, vcn, vcpi, vcni | out | array and input-side cascode gates |
 | idac | out | 1 uA sink for the DAC's iref |
-| icmp | out | 2 uA sink for the comparator's tail, which the comparator opens only while calibrating |
+| icmp | out | 0.2 uA source for the comparator's cascode gate, on in both modes |
 | vdd, vss | supply | the column's own rails |
 
 `column`: `col out vmid ibias vbpc repm code5 code4 code3 code2 code1 code0 cal strobe cmp vdd vddi vlogic vss`, with `ibias`, `vbpc` and `repm` to the bank and the rest as the channel's pins. `vddi` is the input branch's supply, which the system joins to vdd.

@@ -2,7 +2,7 @@
 
 In read mode the first comparator cut turned its bias off but left the preamplifier's tail, the drains of the input pair and the cascode gate floating. The input device on inp is 36/2, so its gate charge is large, and when out swung the floating tail followed and then relaxed through leakage and subthreshold conduction. That relaxation drew current from out for hundreds of nanoseconds, on the very node whose settling the channel is judged on.
 
-We now hold every node of the preamplifier in read mode. PMOS switches gated by en pull the tail, dp, dn, outm and outp to vdd, and an NMOS switch gated by enb pulls ncas to vss, next to the existing hold on nbias. With the tail and both drains at vdd the input pair is cut off and every terminal except its gate is held, so out sees a fixed capacitance that charges with out's own edge and leaves no tail. The switches are minimum size and off while calibrating, where they only add junction capacitance.
+We now hold every node of the preamplifier in read mode. PMOS switches gated by en pull the tail, dp, dn, outm, outp and the cascode gate to vdd, next to the hold on nbias. With the tail and both drains at vdd the input pair is cut off and every terminal except its gate is held, so out sees a fixed capacitance that charges with out's own edge and leaves no tail. The switches are minimum size and off while calibrating, where they only add junction capacitance.
 
 ## Results
 

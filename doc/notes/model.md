@@ -22,7 +22,7 @@ The amplifier's response is two poles of natural frequency f0 and quality Q, fit
 | dc.sp | the channel in calibration mode, row deselected, -5 to +5 uA in 0.5 uA steps; then read mode at the dark level | gain, half_ratio, quiescent_ua, offset_residual_ua, dark_error_ua |
 | ac.sp | the channel in read mode with the 2 pF column line | pole_natural_mhz, pole_quality |
 | dac.sp | trim_dac alone, driven straight at its switches, out through the load | dac_lsb_ua, dac_deviation_ua_NN, load_kohm |
-| comparator.sp | the comparator behind its strobe shifter, out - vmid raised 0.125 mV per strobe | comparator_trip_mv, comparator_sink_ua |
+| comparator.sp | the comparator with its bias as the column makes it and strobe from 1.8 V logic, out - vmid raised 0.125 mV per strobe | comparator_trip_mv, comparator_sink_ua |
 | comparator_mismatch.sp | the same circuit at 8 mismatch samples, 0.5 mV per strobe | the trip point's sigma |
 | columns.sp | bias, dark source, amplifier and DAC at 256 mismatch samples, operating points | each column's half ratio, quiescent current and dark error |
 | cal.sp | the cal bench's channel with trim_sar in d_cosim, five calibrations at known row currents | the transistors' codes |
