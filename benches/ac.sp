@@ -39,7 +39,7 @@ ccmp cmp 0 5f
 * where one half carries the class AB peak and its mirror is least damped.
 * Each point prints its peaking under peaking_db, so that all three are
 * judged; the bandwidth row reads the zero-input bw_mhz, and the swing ends
-* print theirs as bw_neg_mhz and bw_pos_mhz.
+* print theirs as bw_mhz_neg and bw_mhz_pos.
 .control
 set num_threads=1
 set wr_singlescale

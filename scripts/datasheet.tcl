@@ -201,7 +201,75 @@ proc printed_values {figure} {
     return $entries
 }
 
+# The text a deck or command bench printed at one corner; a missing log is an error.
+proc bench_log {bench corner} {
+    global spec
+    foreach file {command.log run.log} {
+        set path [file join $spec $bench $corner $file]
+        if {[file readable $path]} {
+            set channel [open $path r]
+            set text [read $channel]
+            close $channel
+            return $text
+        }
+    }
+    error "no log of $bench at $corner in $spec"
+}
+
+proc printed_number {text name} {
+    if {[regexp -line "^$name = (\\S+)\$" $text -> value] && [string is double -strict $value]} {
+        return $value
+    }
+    return ""
+}
+
+# signoff counts the 64-column margin as not measured where the window_loop
+# bench prints none, because the follower has no loop gain left there; the
+# bench's dc loop gain shows it, so the row reads as missed.
+proc margin_64 {} {
+    global corners
+    set entries {}
+    set lost {}
+    foreach corner $corners {
+        set text [bench_log window_loop $corner]
+        set margin [printed_number $text pm_64_deg]
+        if {$margin ne ""} {
+            lappend entries [list $corner $margin layout]
+            continue
+        }
+        set gain [printed_number $text dc_gain_64_db]
+        if {$gain eq "" || $gain > 0} {error "window_loop at $corner: neither a margin nor a loop gain at or below 0 dB"}
+        lappend lost "$corner ([format %.1f $gain] dB)"
+    }
+    return [list $entries $lost]
+}
+
+# Conditions that a row's own description leaves out.
+set conditions {
+    bandwidth {at zero input}
+    amp_bandwidth {at zero input}
+}
+
+# The row's status as the datasheet gives it, naming the view that was simulated.
+proc shown_status {row values table} {
+    set name [dict get $row name]
+    set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
+    set status [expr {[dict exists $table $about] ? [dict get $table $about status] : "not in the run's table"}]
+    if {[dict get $row kind] eq "goal"} {return "recorded as a goal, with no bound"}
+    if {$name eq "window_phase_margin_64"} {
+        lassign [margin_64] entries lost
+        if {[llength $lost] > 0} {
+            return "missed on the extracted amplifier, no loop gain at [join $lost { and }]"
+        }
+        set status [regsub {^not measured.*} $status missed]
+    }
+    if {![dict exists $values $name]} {return $status}
+    set figure [expr {[dict exists $row figure] ? [dict get $row figure] : ""}]
+    return [status_of $status [source_of $figure [lindex [dict get $values $name] 0 2]]]
+}
+
 proc characteristics {rows values table} {
+    global conditions
     set lines {
         "| parameter | min | typ | max | limit | unit | over | source | status |"
         "|---|---|---|---|---|---|---|---|---|"
@@ -211,11 +279,26 @@ proc characteristics {rows values table} {
         set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         set status [expr {[dict exists $table $about] ? [dict get $table $about status] : "not in the run's table"}]
+        if {[dict exists $conditions $name]} {append about ", [dict get $conditions $name]"}
         if {[dict get $row kind] eq "goal"} {set status "recorded as a goal, with no bound"}
         if {[dict exists $values $name]} {
             set entries [dict get $values $name]
         } elseif {[dict get $row kind] eq "goal" && [llength [set entries [printed_values $name]]] > 0} {
             set status "printed by the bench; the goals check can't read it (see the pending list)"
+        } elseif {$name eq "window_phase_margin_64"} {
+            set entries [lindex [margin_64] 0]
+            set status [shown_status $row $values $table]
+            if {[llength $entries] == 0} {
+                lappend lines "| $about | | | | [limit_of $row] | $unit | | schematic, amp extracted | $status |"
+                continue
+            }
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s |" $about \
+                [number [tcl::mathfunc::min {*}[lmap entry $entries {lindex $entry 1}]]] \
+                [number [lindex [lsearch -inline -index 0 $entries tt] 1]] \
+                [number [tcl::mathfunc::max {*}[lmap entry $entries {lindex $entry 1}]]] \
+                [limit_of $row] $unit [join [lmap entry $entries {lindex $entry 0}] " "] \
+                "schematic, amp extracted" $status]
+            continue
         } else {
             lappend lines "| $about | | | | [limit_of $row] | $unit | | | $status |"
             continue
@@ -384,7 +467,7 @@ proc unmet {rows values table pending} {
         set name [dict get $row name]
         set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
         if {![dict exists $table $about]} continue
-        set status [dict get $table $about status]
+        set status [shown_status $row $values $table]
         if {![string match "met*" $status]} {
             lappend lines "- `$name` ($about): $status."
         }

@@ -29,7 +29,7 @@ The figures come from `signoff run signoff/channel.toml`, in which the amplifier
 |---|---|---|---|---|
 | current gain, at codes 24, 32 and 40 | 7.988 | 7.974 (sf_cold), 7.995 (ff_cold) | 7.76 to 8.24 | dc, extracted amp |
 | deviation from best-fit line, % of 40 uA | 0.150 | 0.379 (ss_hot) | 0.5 | dc, extracted amp |
-| -3 dB bandwidth, MHz | 7.61 | 6.09 (ss_hot) | at least 6 | ac, extracted amp |
+| -3 dB bandwidth at zero input, MHz | 7.61 | 6.09 (ss_hot) | at least 6 | ac, extracted amp |
 | gain peaking at -5, 0 and +5 uA, dB | 0 | 0.022 (sf_cold) | 1.0 | ac, extracted amp |
 | settling to 0.1 %, ns | 222 | 275 (ss_hot) | 300 | settle, extracted amp |
 | overshoot of a full-scale step, % of the step | 3.57 | 6.30 (sf_cold), missed | 5 | settle, extracted amp |
@@ -38,7 +38,8 @@ The figures come from `signoff run signoff/channel.toml`, in which the amplifier
 | offset after calibration, uA | -0.397 | -0.983 (tt, 30 samples), missed | -0.6 to 0.6 | cal, extracted amp with trim_sar in d_cosim |
 | offset after calibration at the corners without mismatch, uA | -0.397 | 1.172 (ss_cold), missed | -0.6 to 0.6 | cal, as above |
 | offset before trim, uA, 30 samples | sigma 1.208, missed | -2.92 to 2.14 | sigma at most 1.0 (stretch) | cal, extracted amp |
-| supply current, one column with a bank of its own, uA | 158.8 | | 170 (tt only) | supply, extracted amp |
+| supply current, one column with a bank of its own, uA | 159.0 | | 170 (tt only) | supply, extracted amp |
+| supply current while calibrating (cal high, no row selected, strobe at 10 MHz), one column with a bank of its own, uA | 167.6 | | 170 (tt only) | supply, extracted amp |
 | supply current, one column with a 64th of its bank, uA | 67.3 | | 67.7 (tt only) | supply, extracted amp |
 | trim DAC supply current at code 32, uA | 2.87 | | 3 (tt only) | dac, schematic |
 | input-referred noise to 20 MHz, nA rms | 12.42 | | 15 (stretch, tt only) | noise, .noise estimate, extracted amp |
@@ -59,7 +60,7 @@ The figures come from `signoff run signoff/channel.toml`, in which the amplifier
 | route and antenna violations of trim_sar | 0 | | 0 | flow: routed layout |
 | worst setup and hold slack, slow and fast corners, 5 % derate, ns | | 48.36 setup, 0.145 hold (fast) | at least 0 | flow: routed layout, OpenRCX parasitics |
 
-The supply bench splits the supply current at tt into the bank (92.9 uA with 64 columns attached) and one column, and the DAC draws no more than its output current and its unit bias. Every row marked missed stands in `signoff/pending` with its figures. The offset rows missed because the read-mode dark level now reaches the column through the bank's output and the column's P diode. Its ratio to the reference moves by -2 to +3 % over the corners and carries the outputs' mismatch, and the calibration, which runs with the dark level steered out of the column, can't remove it (doc/notes/bank-dark-matching.md). The shared window follower runs out of loop gain with 64 columns on `repm` at ss_hot and sf_cold, which sets the array's crosstalk there (doc/notes/window-follower-placement.md, doc/notes/array.md). The amplifier's layout is 58.1 x 145.8 um (8,470 um2), so it fits a column pitch of 60 um, and it passes DRC (KLayout's deck and Magic's full rules) and LVS; its over-range recovery relies on a 5.6 fF out-to-vgp comb that is drawn as wiring and so is simulated only from the extracted layout. Every crossing of process, supply, temperature and resistor corner was run once outside CI by `make crossings` on the first bias cell (doc/notes/crossings.md); it has not been run on the bank. The array bench places columns at a 60 um pitch with vdd and vss on 20 um of metal5 (0.086 Ohm a column) and stands in for 60 columns with the column's own netlist at m = 60 (doc/notes/array.md). The two frame figures are recorded as goals of the locked limits, through the own rows `model_fpn_before` and `model_fpn_after` that read them.
+The bandwidth row is read at zero input. At the swing ends the ac bench reads lower figures, at ss_hot 5.73 MHz at -5 uA and 5.41 MHz at +5 uA, both below 6 MHz, while settling over the whole range meets its row. The supply bench splits the supply current at tt into the bank (92.9 uA with 64 columns attached) and one column, and the DAC draws no more than its output current and its unit bias. While calibrating, the dark level is steered into the comparator's bias and the comparator's latch runs on vlogic (doc/notes/comparator-calibration-supply.md). Every row marked missed stands in `signoff/pending` with its figures. The offset rows missed because the read-mode dark level now reaches the column through the bank's output and the column's P diode. Its ratio to the reference moves by -2 to +3 % over the corners and carries the outputs' mismatch, and the calibration, which runs with the dark level steered out of the column, can't remove it (doc/notes/bank-dark-matching.md). The shared window follower runs out of loop gain with 64 columns on `repm` at ss_hot and sf_cold, which sets the array's crosstalk there (doc/notes/window-follower-placement.md, doc/notes/array.md). The amplifier's layout is 58.1 x 145.8 um (8,470 um2), so it fits a column pitch of 60 um, and it passes DRC (KLayout's deck and Magic's full rules) and LVS; its over-range recovery relies on a 5.6 fF out-to-vgp comb that is drawn as wiring and so is simulated only from the extracted layout. Every crossing of process, supply, temperature and resistor corner was run once outside CI by `make crossings` on the first bias cell (doc/notes/crossings.md); it has not been run on the bank. The array bench places columns at a 60 um pitch with vdd and vss on 20 um of metal5 (0.086 Ohm a column) and stands in for 60 columns with the column's own netlist at m = 60 (doc/notes/array.md). The two frame figures are recorded as goals of the locked limits, through the own rows `model_fpn_before` and `model_fpn_after` that read them.
 
 The datasheet, `doc/datasheet.md`, is written by `make datasheet` from the spec folders of the last whole sign-off runs, with min, typical and max over the corners and samples and the source of every row.
 
