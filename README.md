@@ -31,30 +31,30 @@ The figures come from `signoff run signoff/channel.toml`, in which the amplifier
 | deviation from best-fit line, % of 40 uA | 0.150 | 0.379 (ss_hot) | 0.5 | dc, extracted amp |
 | -3 dB bandwidth at zero input, MHz | 7.61 | 6.09 (ss_hot) | at least 6 | ac, extracted amp |
 | gain peaking at -5, 0 and +5 uA, dB | 0 | 0.022 (sf_cold) | 1.0 | ac, extracted amp |
-| settling to 0.1 %, ns | 222 | 275 (ss_hot) | 300 | settle, extracted amp |
-| overshoot of a full-scale step, % of the step | 3.57 | 6.30 (sf_cold), missed | 5 | settle, extracted amp |
-| recovery after 1 us at +10 uA, ns | 216 | 293 (ss_hot) | 300 | overrange, extracted amp |
+| settling to 0.1 %, ns | 223 | 276 (ss_hot) | 300 | settle, extracted amp |
+| overshoot of a full-scale step, % of the step | 3.53 | 6.27 (sf_cold), missed | 5 | settle, extracted amp |
+| recovery after 1 us at +10 uA, ns | 217 | 293 (ss_hot) | 300 | overrange, extracted amp |
 | input-branch current after supply ramp, uA (reference with the supply, and 5 us late) | 5.16, 5.16 | 4.60 (sf_cold) | 3.5 to 7.0 | startup, extracted amp |
-| offset after calibration, uA | -0.397 | -0.983 (tt, 30 samples), missed | -0.6 to 0.6 | cal, extracted amp with trim_sar in d_cosim |
+| offset after calibration, uA | -0.397 | -0.934 (tt, 30 samples), missed | -0.6 to 0.6 | cal, extracted amp with trim_sar in d_cosim |
 | offset after calibration at the corners without mismatch, uA | -0.397 | 1.172 (ss_cold), missed | -0.6 to 0.6 | cal, as above |
-| offset before trim, uA, 30 samples | sigma 1.208, missed | -2.92 to 2.14 | sigma at most 1.0 (stretch) | cal, extracted amp |
+| offset before trim, uA, 30 samples | sigma 1.070, missed | -2.12 to 1.98 | sigma at most 1.0 (stretch) | cal, extracted amp |
 | supply current, one column with a bank of its own, uA | 159.0 | | 170 (tt only) | supply, extracted amp |
 | supply current while calibrating (cal high, no row selected, strobe at 10 MHz), one column with a bank of its own, uA | 167.6 | | 170 (tt only) | supply, extracted amp |
-| supply current, one column with a 64th of its bank, uA | 67.3 | | 67.7 (tt only) | supply, extracted amp |
+| supply current, one column with a 64th of its bank, uA | 67.5 | | 67.7 (tt only) | supply, extracted amp |
 | trim DAC supply current at code 32, uA | 2.87 | | 3 (tt only) | dac, schematic |
-| input-referred noise to 20 MHz, nA rms | 12.42 | | 15 (stretch, tt only) | noise, .noise estimate, extracted amp |
-| load ripple for 10 mV peak on vdd at 100 kHz, nA pp | 34.7 | 42.3 (sf_cold), missed | 40 | psrr, extracted amp |
-| load ripple for 10 mV peak on vdd at 1 MHz, nA pp | 49.9 | 55.8 (sf_cold), missed | 40 | psrr, extracted amp |
-| array: settling of three columns stepping together, ns | 286 | 294 (ss_hot) | 300 | array, extracted amp, 60 stand-in columns |
-| array: disturbance of a quiet column 300 ns after the step, nA | 34.7 | 98.5 (sf_cold), missed | 40 | array, as above |
-| calibrated code against a static code sweep, codes | 0 | 0 | 1 | trim, extracted amp with trim_sar in d_cosim |
-| whole channel settling after row changes, ns | 218 | 274 (ss_hot) | 300 | channel, extracted amp with trim_sar in d_cosim |
+| input-referred noise to 20 MHz, nA rms | 12.44 | | 15 (stretch, tt only) | noise, .noise estimate, extracted amp |
+| load ripple for 10 mV peak on vdd at 100 kHz, nA pp | 34.5 | 42.0 (sf_cold), missed | 40 | psrr, extracted amp |
+| load ripple for 10 mV peak on vdd at 1 MHz, nA pp | 49.5 | 55.4 (ss_cold), missed | 40 | psrr, extracted amp |
+| array: settling of three columns stepping together, ns | 288 | 294 (ss_hot) | 300 | array, extracted amp, 60 stand-in columns |
+| array: disturbance of a quiet column 300 ns after the step, nA | 34.8 | 98.8 (sf_cold), missed | 40 | array, as above |
+| calibrated code against a static code sweep, codes | 0 | 1 (ss_hot) | 1 | trim, extracted amp with trim_sar in d_cosim |
+| whole channel settling after row changes, ns | 219 | 275 (ss_hot) | 300 | channel, extracted amp with trim_sar in d_cosim |
 | output resistance of amp and DAC at the swing ends, MOhm | 3.17, missed | 0.554 (ss_hot), missed | at least 5 (the plan's budget) | dc, extracted amp |
 | window follower phase margin, one column, degrees | 106 | 104 (ff_cold) | at least 60 | window_loop, extracted amp |
 | window follower phase margin with 64 columns on repm, degrees | 101 | no loop gain at ss_hot and sf_cold, missed | at least 60 | window_loop, extracted amp |
-| model's calibrated code against the transistors', worst of 5 known currents, codes | 1 | 1 (tt) | 1 | model: model, against extracted amp with trim_sar in d_cosim |
-| rms column offset over the model's 256-column frame before trim, uA | 1.059 | 1.737 (ss_cold) | printed | model, columns from mismatch samples with extracted amp |
-| rms column offset over the same frame after calibration, uA | 0.457 | 1.177 (ss_cold), missed | 0.6 (own row) | model, as above |
+| model's calibrated code against the transistors', worst of 5 known currents, codes | 0 | 1 (ss_hot) | 1 | model: model, against extracted amp with trim_sar in d_cosim |
+| rms column offset over the model's 256-column frame before trim, uA | 1.069 | 1.680 (ss_cold) | printed | model, columns from mismatch samples with extracted amp |
+| rms column offset over the same frame after calibration, uA | 0.463 | 1.177 (ss_cold), missed | 0.6 (own row) | model, as above |
 | failures of the logic bench | 0 | | 0 | logic: RTL and model in Icarus |
 | outputs unknown after reset | 0 | | 0 | logic: RTL in Icarus |
 | route and antenna violations of trim_sar | 0 | | 0 | flow: routed layout |

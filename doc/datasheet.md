@@ -3,7 +3,7 @@
 
 orrery-column is a current-mode column readout channel for a 3.3 V automotive camera sensor on SKY130. A class AB push-pull current amplifier of gain 8 takes the column current of a three-transistor pixel, less a 5 uA dark level, and drives a 20 kOhm load at a mid-rail reference. Its offset is trimmed during frame blanking by a 6-bit current DAC, a StrongARM comparator and a SAR state machine at 1.8 V.
 
-The figures below come from one sign-off run of each configuration, `signoff run signoff/channel.toml` and `signoff run signoff/amp.toml`, on the tree of commit e523ade. In the channel's runs the amplifier is simulated from its extracted layout (capacitance only) and every other cell from its schematic, with estimated wire loads. The model rows come from the real-number model, whose parameters are taken from block runs at the same corner. Each row names its source.
+The figures below come from one sign-off run of each configuration, `signoff run signoff/channel.toml` and `signoff run signoff/amp.toml`, on the tree of commit f1ea33a. In the channel's runs the amplifier is simulated from its extracted layout (capacitance only) and every other cell from its schematic, with estimated wire loads. The model rows come from the real-number model, whose parameters are taken from block runs at the same corner. Each row names its source.
 
 ## Block diagram
 
@@ -35,7 +35,7 @@ The pixel, its photodiode model and the row drivers belong to the testbenches. O
 | vmid | in | analog | mid-rail reference from the system |
 | iref | in | analog | 5 uA reference current drawn by the system |
 | code[5:0] | in | 1.8 V | trim code; code c adds (c - 31.5) x 125 nA to out |
-| cal | in | 1.8 V | steers the dark level away and biases the preamplifier |
+| cal | in | 1.8 V | steers the dark level out of the column into the comparator, where it biases the preamplifier |
 | strobe | in | 1.8 V | comparator clock, evaluates while high |
 | cmp | out | 1.8 V | high when out is above vmid |
 | vdd | supply | | 3.0 to 3.6 V |
@@ -69,17 +69,18 @@ Rows of the specification:
 |---|---|---|---|---|---|---|---|---|
 | slope of the best-fit line of load current against input current over -5 to +5 uA | 7.97 | 7.99 | 8 | min 7.76, max 8.24 | A/A | 5 corners | schematic, amp extracted | met on the extracted amplifier |
 | largest deviation from that line | 0.0985 | 0.141 | 0.379 | max 0.5 | % of 40 uA | 5 corners | schematic, amp extracted | met on the extracted amplifier |
-| -3 dB of load current over input current, with the 2 pF column line and the output load | 6.09 | 7.61 | 9.22 | min 6 | MHz | 5 corners | schematic, amp extracted | met on the extracted amplifier |
+| -3 dB of load current over input current, with the 2 pF column line and the output load, at zero input | 6.09 | 7.61 | 9.22 | min 6 | MHz | 5 corners | schematic, amp extracted | met on the extracted amplifier |
 | peaking | 0 | 0 | 0.0219 | max 1.0 | dB | 5 corners | schematic, amp extracted | met on the extracted amplifier |
-| to 0.1% of each step among -5, 0 and +5 uA with 1 ns edges, worst step | 180 | 222 | 275 | max 300 | ns | 5 corners | schematic, amp extracted | met on the extracted amplifier |
+| to 0.1% of each step among -5, 0 and +5 uA with 1 ns edges, worst step | 181 | 223 | 276 | max 300 | ns | 5 corners | schematic, amp extracted | met on the extracted amplifier |
 | input-branch quiescent current 10 us after a supply ramp from 0 | 4.6 | 5.16 | 5.37 | min 3.5, max 7.0 | uA | 5 corners | schematic, amp extracted | met on the extracted amplifier |
-| output offset after calibration, on schematic transistors with the logic | -0.983 | -0.328 | 0.503 | min -0.6, max 0.6 | uA | 30 samples at tt | schematic, amp extracted | missed on the extracted amplifier |
-| output offset before trim, reported against the DAC range | -2.92 | -0.307 | 2.14 | min -4.0, max 4.0 | uA | 30 samples at tt | schematic, amp extracted | met (stretch) on the extracted amplifier |
+| output offset after calibration, on schematic transistors with the logic | -0.934 | -0.32 | 0.404 | min -0.6, max 0.6 | uA | 30 samples at tt | schematic, amp extracted | missed on the extracted amplifier |
+| output offset before trim, reported against the DAC range | -2.12 | -0.0016 | 1.98 | min -4.0, max 4.0 | uA | 30 samples at tt | schematic, amp extracted | met (stretch) on the extracted amplifier |
 | vdd current in read mode at zero input, pixel current excluded | 159 | 159 | 159 | max 170 | uA | tt | schematic, amp extracted | met on the extracted amplifier |
+| current from every supply during calibration in blanking: cal high, no row selected, strobe at 10 MHz, averaged over whole strobe periods; iref included | 168 | 168 | 168 | max 170 | uA | tt | schematic, amp extracted | met on the extracted amplifier |
 | input-referred, integrated to 20 MHz, estimated from .noise | 12.4 | 12.4 | 12.4 | max 15 | nA rms | tt | schematic, amp extracted | met (stretch) on the extracted amplifier |
-| whole channel after calibration, worst settling to 0.1% after a row change among dark, mid and bright pixels | 218 | 218 | 218 | max 300 | ns | tt | schematic, amp extracted | met on the extracted amplifier |
-| whole channel after calibration, worst settling to 0.1% after a row change among dark, mid and bright pixels | 176 | 218 | 274 | max 300 | ns | 5 corners | schematic, amp extracted | met on the extracted amplifier |
-| calibrated code of the real-number model against the transistors | 0 | 1 | 1 | max 1 | codes | 5 corners | model | met on the model |
+| whole channel after calibration, worst settling to 0.1% after a row change among dark, mid and bright pixels | 219 | 219 | 219 | max 300 | ns | tt | schematic, amp extracted | met on the extracted amplifier |
+| whole channel after calibration, worst settling to 0.1% after a row change among dark, mid and bright pixels | 177 | 219 | 275 | max 300 | ns | 5 corners | schematic, amp extracted | met on the extracted amplifier |
+| calibrated code of the real-number model against the transistors | 0 | 0 | 1 | max 1 | codes | 5 corners | model | met on the model |
 | self-checking bench around the model | 0 | 0 | 0 | max 0 |  | tt | model (RTL in Icarus) | met |
 | outputs that are unknown after reset in Icarus | 0 | 0 | 0 | max 0 |  | tt | model (RTL in Icarus) | met |
 | routing and DRC violations after the stock OpenROAD flow | 0 | 0 | 0 | max 0 |  | tt | extracted (routed logic) | met |
@@ -90,24 +91,24 @@ The model's fixed-pattern noise over a 256-column frame, printed and not judged:
 
 | parameter | min | typ | max | limit | unit | over | source | status |
 |---|---|---|---|---|---|---|---|---|
-| rms column offset over the model's 256-column frame, before trim | 1.02 | 1.06 | 1.74 |  | uA | 5 corners | model | recorded as a goal, with no bound |
-| rms column offset over the same frame, after calibration | 0.409 | 0.457 | 1.18 |  | uA | 5 corners | model | recorded as a goal, with no bound |
+| rms column offset over the model's 256-column frame, before trim | 1.05 | 1.07 | 1.68 |  | uA | 5 corners | model | recorded as a goal, with no bound |
+| rms column offset over the same frame, after calibration | 0.406 | 0.463 | 1.18 |  | uA | 5 corners | model | recorded as a goal, with no bound |
 
-The offset before trim now holds the read-mode dark level's spread through the bank, which the calibration can't see, so its sigma over the 30 samples (1.21 uA) overstates what the trim DAC's range of plus and minus 3.94 uA has to cover. The offset rows after calibration miss for the same reason, and stand in the pending list below.
+The offset before trim now holds the read-mode dark level's spread through the bank, which the calibration can't see, so its sigma over the 30 samples overstates what the trim DAC's range of plus and minus 3.94 uA has to cover. The offset rows after calibration miss for the same reason, and stand in the pending list below.
 
 Rows that the design adds to hold its blocks:
 
 | parameter | min | typ | max | limit | unit | over | source | status |
 |---|---|---|---|---|---|---|---|---|
-| one column's read-mode current, pixel excluded, plus its 64th of the bank's full draw with 64 columns | 67.3 | 67.3 | 67.3 | max 67.7 | uA | tt | schematic, amp extracted | met on the extracted amplifier |
-| the window follower's loop as in window_phase_margin, with the other 63 columns of the bank on repm (their decoupling, replica diodes and rebuilt source and sink as kit devices with m = 63) | | | | min 60 | deg | | | not measured |
-| largest overshoot of the load current past its settled operating point after the full-scale steps, -5 to +5 and +5 to -5 uA with 1 ns edges | 2.96 | 3.57 | 6.3 | max 5 | % of the step | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
-| after 1 us at +10 uA input (out clipped), from the step to 0 or to -5 uA until the load current stays within 40 nA of its settled operating point, worse step | 172 | 216 | 293 | max 300 | ns | 5 corners | schematic, amp extracted | met on the extracted amplifier |
-| largest distance of the output from its settled operating point over the last tenth of each settle plateau, as a share of the 0.1 % band | 9.34e-05 | 0.000184 | 0.00248 | max 0.1 | of the band | 5 corners | schematic, amp extracted | met on the extracted amplifier |
-| change of the tracked deviation of each row between its last 0.3 us and the 0.3 us a microsecond earlier, as a share of the 0.1 % band | 0.0385 | 0.0409 | 0.11 | max 0.1 | of the band | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
+| one column's read-mode current, pixel excluded, plus its 64th of the bank's full draw with 64 columns | 67.5 | 67.5 | 67.5 | max 67.7 | uA | tt | schematic, amp extracted | met on the extracted amplifier |
+| the window follower's loop as in window_phase_margin, with the other 63 columns of the bank on repm (their decoupling, replica diodes and rebuilt source and sink as kit devices with m = 63) | 101 | 101 | 173 | min 60 | deg | tt ss_cold ff_cold | schematic, amp extracted | missed on the extracted amplifier, no loop gain at ss_hot (-11.4 dB) and sf_cold (-5.8 dB) |
+| largest overshoot of the load current past its settled operating point after the full-scale steps, -5 to +5 and +5 to -5 uA with 1 ns edges | 2.92 | 3.53 | 6.27 | max 5 | % of the step | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
+| after 1 us at +10 uA input (out clipped), from the step to 0 or to -5 uA until the load current stays within 40 nA of its settled operating point, worse step | 173 | 217 | 293 | max 300 | ns | 5 corners | schematic, amp extracted | met on the extracted amplifier |
+| largest distance of the output from its settled operating point over the last tenth of each settle plateau, as a share of the 0.1 % band | 9.63e-05 | 0.000188 | 0.00253 | max 0.1 | of the band | 5 corners | schematic, amp extracted | met on the extracted amplifier |
+| change of the tracked deviation of each row between its last 0.3 us and the 0.3 us a microsecond earlier, as a share of the 0.1 % band | 0.0386 | 0.0411 | 0.11 | max 0.1 | of the band | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
 | amplifier and trim DAC together at -5 and +5 uA input, from a 10 Hz point with vmid driven, the smaller; the plan's budget over the swing | 0.554 | 3.17 | 3.49 | min 5 | MOhm | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
-| largest disturbance on out from the strobe edges, through the preamplifier | 0.203 | 0.267 | 0.376 | max 1.0 | mV | 5 corners | schematic | met on the schematic |
-| 1.8 V to 3.3 V shifter, input to output at 50%, into 30 fF; well inside the 50 ns strobe | 0.958 | 1.3 | 1.86 | max 10 | ns | 5 corners | schematic | met on the schematic |
+| largest disturbance on out from the strobe edges, through the preamplifier | 0.164 | 0.541 | 0.736 | max 1.0 | mV | 5 corners | schematic | met on the schematic |
+| 1.8 V to 3.3 V shifter, input to output at 50%, into 30 fF; well inside the 50 ns strobe | 1.05 | 1.42 | 2.04 | max 10 | ns | 5 corners | schematic | met on the schematic |
 | trim DAC differential nonlinearity, so that the search is monotonic; a step of the wrong sign reads above 1 LSB | 0.0698 | 0.154 | 0.288 | max 0.5 | LSB | 30 samples at tt | schematic | met on the schematic |
 | trim DAC at codes 0, 32 and 63, smallest resistance between neighbouring 147 mV levels of out over vmid - 1.03 V to vmid + 1.03 V | 49.3 | 90 | 95.7 | min 5 | MOhm | 5 corners | schematic | met on the schematic |
 | DAC current error 300 ns after out is driven across vmid plus or minus 1.03 V through the load with 1 ns edges, codes 0, 32 and 63, both edges | 2.52 | 7.16 | 9.91 | max 10 | nA | 5 corners | schematic | met on the schematic |
@@ -117,58 +118,61 @@ Rows that the design adds to hold its blocks:
 | start to done of one calibration | 17 | 17 | 17 | min 17, max 17 | cycles | 5 corners | schematic | met on the schematic |
 | calibrations launched by a start held high past done | 0 | 0 | 0 | max 0 |  | 5 corners | schematic | met on the schematic |
 | calibrations launched when reset ends with start already high | 0 | 0 | 0 | max 0 |  | 5 corners | schematic | met on the schematic |
-| most negative residue after calibrating six offsets 25 nA apart across one LSB, centred by the comparator's half-LSB sink | -66 | -51.4 | -50.9 | min -80 | nA | 5 corners | schematic | met on the schematic |
-| most positive residue over the same six calibrations | 27 | 44.8 | 44.8 | max 80 | nA | 5 corners | schematic | met on the schematic |
+| most negative residue after calibrating six offsets 25 nA apart across one LSB, centred by the comparator's half-LSB sink | -63.5 | -52.7 | -42.6 | min -80 | nA | 5 corners | schematic | met on the schematic |
+| most positive residue over the same six calibrations | 36.5 | 43.8 | 58.3 | max 80 | nA | 5 corners | schematic | met on the schematic |
 | loop gain of the window follower that holds the replica common node, broken at its sense input | 104 | 106 | 110 | min 60 | deg | 5 corners | schematic, amp extracted | met on the extracted amplifier |
-| sigma of the offset before trim over the 30 samples; at 1.0 uA about 2 % of 256-column frames hold a column outside the trim range | 1.21 |  | 1.21 | max 1.0, (sigma) | uA | tt | schematic, amp extracted | missed (stretch) on the extracted amplifier |
-| output offset after calibration at every corner without mismatch, read with cal low and exactly 5 uA sunk from the column | -0.771 | -0.397 | 1.17 | min -0.6, max 0.6 | uA | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
-| rms column offset before trim over the model's 256-column frame, whose columns are mismatch samples of the blocks | 1.02 | 1.06 | 1.74 | max 1.0 | uA | 5 corners | model | missed (stretch) on the model |
-| rms column offset after calibration over the model's 256-column frame, below 0.6 uA when every column meets the offset row | 0.409 | 0.457 | 1.18 | max 0.6 | uA | 5 corners | model | missed on the model |
-| calibrated code against the code at which out crosses vmid in a static sweep of the channel | 0 | 0 | 0 | max 1 | codes | 5 corners | schematic, amp extracted | met on the extracted amplifier |
-| three whole columns stepping together among -5, 0 and +5 uA with 1 ns edges beside 60 stand-in columns on one bank, worst settling to 0.1 % of each step against settled operating points | 232 | 286 | 294 | max 300 | ns | 5 corners | schematic, amp extracted | met on the extracted amplifier |
-| load current of a quiet column at the far end of the bank, largest distance from its value before the others' step, from 300 ns after the step to the next one | 22.5 | 34.7 | 98.5 | max 40 | nA | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
-| load current peak to peak for 10 mV peak at 100 kHz on vdd and vddi, zero input, read over two periods after the window filter has settled | 34.6 | 34.7 | 42.3 | max 40 | nA | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
-| load current peak to peak for 10 mV peak at 1 MHz on vdd and vddi, zero input, read over four periods | 44.8 | 49.9 | 55.8 | max 40 | nA | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
+| sigma of the offset before trim over the 30 samples; at 1.0 uA about 2 % of 256-column frames hold a column outside the trim range | 1.07 |  | 1.07 | max 1.0, (sigma) | uA | tt | schematic, amp extracted | missed (stretch) on the extracted amplifier |
+| output offset after calibration at every corner without mismatch, read with cal low and exactly 5 uA sunk from the column | -0.652 | -0.397 | 1.17 | min -0.6, max 0.6 | uA | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
+| rms column offset before trim over the model's 256-column frame, whose columns are mismatch samples of the blocks | 1.05 | 1.07 | 1.68 | max 1.0 | uA | 5 corners | model | missed (stretch) on the model |
+| rms column offset after calibration over the model's 256-column frame, below 0.6 uA when every column meets the offset row | 0.406 | 0.463 | 1.18 | max 0.6 | uA | 5 corners | model | missed on the model |
+| calibrated code against the code at which out crosses vmid in a static sweep of the channel | 0 | 0 | 1 | max 1 | codes | 5 corners | schematic, amp extracted | met on the extracted amplifier |
+| three whole columns stepping together among -5, 0 and +5 uA with 1 ns edges beside 60 stand-in columns on one bank, worst settling to 0.1 % of each step against settled operating points | 234 | 288 | 294 | max 300 | ns | 5 corners | schematic, amp extracted | met on the extracted amplifier |
+| load current of a quiet column at the far end of the bank, largest distance from its value before the others' step, from 300 ns after the step to the next one | 22.7 | 34.8 | 98.8 | max 40 | nA | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
+| load current peak to peak for 10 mV peak at 100 kHz on vdd and vddi, zero input, read over two periods after the window filter has settled | 34.3 | 34.5 | 42 | max 40 | nA | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
+| load current peak to peak for 10 mV peak at 1 MHz on vdd and vddi, zero input, read over four periods | 44.4 | 49.5 | 55.4 | max 40 | nA | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
 
-The supply bench splits the supply current between the bank and one column (tt, 3.3 V and 27 C, read mode at zero input, pixel current excluded, extracted amplifier):
+The supply bench splits the supply current between the bank and one column at tt, 3.3 V and 27 C, with the amplifier extracted and the pixel current excluded. Read mode is at zero input. While calibrating, cal is high with no row selected, the code is 32 and strobe runs at 10 MHz, and the current is taken from vdd and vlogic together over whole strobe periods:
 
 | part | uA at tt |
 |---|---|
-| one column with a bank of its own | 158.8 |
+| one column with a bank of its own | 159.0 |
 | the bank, with 64 columns attached | 92.9 |
-| one column | 65.9 |
-| one column with a 64th of its bank | 67.3 |
+| one column | 66.1 |
+| one column with a 64th of its bank | 67.5 |
+| one column with a bank of its own, while calibrating | 167.6 |
+| the same, with strobe held low | 166.6 |
+| one column, while calibrating | 74.7 |
 
 The drawn amplifier alone (`signoff run signoff/amp.toml`, with DRC and LVS of its layout):
 
 | parameter | min | typ | max | limit | unit | over | source | status |
 |---|---|---|---|---|---|---|---|---|
-| -3 dB of load current over input current of the drawn amplifier alone, extracted, with the 2 pF column line and its output load | 6.28 | 7.87 | 9.53 | min 6 | MHz | 5 corners | extracted | met |
+| -3 dB of load current over input current of the drawn amplifier alone, extracted, with the 2 pF column line and its output load, at zero input | 6.28 | 7.87 | 9.53 | min 6 | MHz | 5 corners | extracted | met |
 
 ## Unmet rows and open items
 
-- `offset` (output offset after calibration, on schematic transistors with the logic): missed on the schematic.
-- `window_phase_margin_64` (the window follower's loop as in window_phase_margin, with the other 63 columns of the bank on repm (their decoupling, replica diodes and rebuilt source and sink as kit devices with m = 63)): not measured.
-- `overshoot` (largest overshoot of the load current past its settled operating point after the full-scale steps, -5 to +5 and +5 to -5 uA with 1 ns edges): missed on the schematic.
-- `channel_residual` (change of the tracked deviation of each row between its last 0.3 us and the 0.3 us a microsecond earlier, as a share of the 0.1 % band): missed on the schematic.
-- `amp_output_resistance` (amplifier and trim DAC together at -5 and +5 uA input, from a 10 Hz point with vmid driven, the smaller; the plan's budget over the swing): missed on the schematic.
-- `offset_before_sigma` (sigma of the offset before trim over the 30 samples; at 1.0 uA about 2 % of 256-column frames hold a column outside the trim range): missed on the schematic (stretch).
-- `offset_corners` (output offset after calibration at every corner without mismatch, read with cal low and exactly 5 uA sunk from the column): missed on the schematic.
-- `model_fpn_before` (rms column offset before trim over the model's 256-column frame, whose columns are mismatch samples of the blocks): missed on the schematic (stretch).
-- `model_fpn_after` (rms column offset after calibration over the model's 256-column frame, below 0.6 uA when every column meets the offset row): missed on the schematic.
-- `crosstalk` (load current of a quiet column at the far end of the bank, largest distance from its value before the others' step, from 300 ns after the step to the next one): missed on the schematic.
-- `psrr_100k` (load current peak to peak for 10 mV peak at 100 kHz on vdd and vddi, zero input, read over two periods after the window filter has settled): missed on the schematic.
-- `psrr_1m` (load current peak to peak for 10 mV peak at 1 MHz on vdd and vddi, zero input, read over four periods): missed on the schematic.
-- Pending `channel:spec:offset`: -0.983 uA at tt sample 1, 7 of the 30 samples outside plus or minus 0.6 uA (cal bench, extracted amplifier, trim_sar in d_cosim); the calibration steers the dark level away, and the dark level now copies the bank's column output through the column's P diode, whose ratio to the 5 uA reference moves by -2 to +3 % over the corners and carries the outputs' mismatch, all untrimmed; 0.340 uA worst with the first bias cell, doc/notes/bank-dark-matching.md.
-- Pending `channel:spec:offset_corners`: 1.172 uA at ss_cold and -0.771 uA at ss_hot (cal bench without mismatch; tt -0.397, ff_cold 0.102, sf_cold 0.272): the calibrated code is right, the read-mode dark level through the bank is 3.1 % high at ss_cold and 2.1 % low at ss_hot, doc/notes/bank-dark-matching.md.
-- Pending `channel:spec:model_fpn_after`: 1.177 uA at ss_cold (model bench; tt 0.409), the same untrimmed dark level through the bank as the offset rows, doc/notes/bank-dark-matching.md.
-- Pending `channel:spec:channel_residual`: 0.110 of the band at ss_hot (channel bench, extracted amplifier; the others 0.038 to 0.1): the last microsecond of a row still drifts, with the shared window follower at its rail at ss_hot (row window_phase_margin_64).
-- Pending `channel:spec:amp_output_resistance`: 0.554 MOhm at ss_hot on the extracted amplifier with the bank and the damped amplifier (tt 3.49; 0.675 at ss_hot with the first bias cell; budget 5); the swing end leaves 25 to 35 mV of saturation per device at 125 C, three attempts in doc/notes/amp-output-resistance.md.
-- Pending `channel:spec:window_phase_margin_64`: the shared window follower (14 uA tail) carries the other 63 columns' replica sinks, whose drain conductance and source-sink difference at vgp near 0.2 V outweigh its gm: no loop gain left at ss_hot and sf_cold (no margin printed), 15.1 dB at 1 kHz at tt; matched source and sink units reached four corners but cost the settling row at ss_cold (301 to 303 ns), and a follower in each column missed settling at tt (367 ns), doc/notes/window-follower-placement.md.
-- Pending `channel:spec:overshoot`: 6.30 % at sf_cold and 5.25 % at ss_cold (settle bench, extracted amplifier; tt 3.57, ss_hot 2.96, ff_cold 4.17) after the replica current was raised by 8 % for the bandwidth row; 4.83 % at ss_cold before that with the bank, 1.46 % with the amplifier's damping on the first bias cell; doc/notes/compensation.md and doc/notes/bandwidth-bank.md.
-- Pending `channel:spec:crosstalk`: 98.5 nA at sf_cold and 73.4 nA at ff_cold (array bench, extracted amplifier; tt 34.7, ss_hot 37.6, ss_cold 22.5), where the shared window follower has little or no loop gain left with 64 columns on repm (row window_phase_margin_64), doc/notes/array.md.
-- Pending `channel:spec:psrr_100k`: 42.3 nA at sf_cold and 41.8 nA at ss_cold (psrr bench, extracted amplifier; tt 34.7, ss_hot 39.7, ff_cold 34.6); 5 pF from the rebuilt dark-source gate vbp to vdd brought every corner under 20 nA in small-signal runs but starts the column 10 us late, doc/notes/supply-rejection.md and doc/notes/bank-supply-rejection.md.
-- Pending `channel:spec:psrr_1m`: 55.8 nA at sf_cold (psrr bench, extracted amplifier; tt 49.9, ss_hot 44.8, ss_cold 55.8, ff_cold 49.1) with RF over an n-well on vdd and a 70 fF cancellation capacitor from vdd to col; four attempts in doc/notes/supply-rejection.md.
+- `offset` (output offset after calibration, on schematic transistors with the logic): missed on the extracted amplifier.
+- `window_phase_margin_64` (the window follower's loop as in window_phase_margin, with the other 63 columns of the bank on repm (their decoupling, replica diodes and rebuilt source and sink as kit devices with m = 63)): missed on the extracted amplifier, no loop gain at ss_hot (-11.4 dB) and sf_cold (-5.8 dB).
+- `overshoot` (largest overshoot of the load current past its settled operating point after the full-scale steps, -5 to +5 and +5 to -5 uA with 1 ns edges): missed on the extracted amplifier.
+- `channel_residual` (change of the tracked deviation of each row between its last 0.3 us and the 0.3 us a microsecond earlier, as a share of the 0.1 % band): missed on the extracted amplifier.
+- `amp_output_resistance` (amplifier and trim DAC together at -5 and +5 uA input, from a 10 Hz point with vmid driven, the smaller; the plan's budget over the swing): missed on the extracted amplifier.
+- `offset_before_sigma` (sigma of the offset before trim over the 30 samples; at 1.0 uA about 2 % of 256-column frames hold a column outside the trim range): missed (stretch) on the extracted amplifier.
+- `offset_corners` (output offset after calibration at every corner without mismatch, read with cal low and exactly 5 uA sunk from the column): missed on the extracted amplifier.
+- `model_fpn_before` (rms column offset before trim over the model's 256-column frame, whose columns are mismatch samples of the blocks): missed (stretch) on the model.
+- `model_fpn_after` (rms column offset after calibration over the model's 256-column frame, below 0.6 uA when every column meets the offset row): missed on the model.
+- `crosstalk` (load current of a quiet column at the far end of the bank, largest distance from its value before the others' step, from 300 ns after the step to the next one): missed on the extracted amplifier.
+- `psrr_100k` (load current peak to peak for 10 mV peak at 100 kHz on vdd and vddi, zero input, read over two periods after the window filter has settled): missed on the extracted amplifier.
+- `psrr_1m` (load current peak to peak for 10 mV peak at 1 MHz on vdd and vddi, zero input, read over four periods): missed on the extracted amplifier.
+- Pending `channel:spec:offset`: -0.934 uA at tt sample 29, 5 of the 30 samples outside plus or minus 0.6 uA (cal bench, extracted amplifier, trim_sar in d_cosim); the calibration runs with the dark level steered out of the column, and the dark level now copies the bank's column output through the column's P diode, whose ratio to the 5 uA reference moves by -2 to +3 % over the corners and carries the outputs' mismatch, all untrimmed; 0.340 uA worst with the first bias cell, doc/notes/bank-dark-matching.md.
+- Pending `channel:spec:offset_corners`: 1.172 uA at ss_cold and -0.652 uA at ss_hot (cal bench without mismatch; tt -0.397, ff_cold 0.101, sf_cold 0.272): the calibrated code is within one of the static sweep's (row trim_code), the read-mode dark level through the bank is 3.1 % high at ss_cold and 2.1 % low at ss_hot, doc/notes/bank-dark-matching.md.
+- Pending `channel:spec:model_fpn_after`: 1.177 uA at ss_cold (model bench; tt 0.463), the same untrimmed dark level through the bank as the offset rows, doc/notes/bank-dark-matching.md.
+- Pending `channel:spec:channel_residual`: 0.110 of the band at ss_hot (channel bench, extracted amplifier; the others 0.039 to 0.056): the last microsecond of a row still drifts, with the shared window follower at its rail at ss_hot (row window_phase_margin_64).
+- Pending `channel:spec:amp_output_resistance`: 0.554 MOhm at ss_hot on the extracted amplifier with the bank and the damped amplifier (tt 3.17; 0.675 at ss_hot with the first bias cell; budget 5); the swing end leaves 25 to 35 mV of saturation per device at 125 C, three attempts in doc/notes/amp-output-resistance.md.
+- Pending `channel:spec:window_phase_margin_64`: the shared window follower (14 uA tail) carries the other 63 columns' replica sinks, whose drain conductance and source-sink difference at vgp near 0.2 V outweigh its gm: no loop gain left at ss_hot (-11.4 dB) and sf_cold (-5.8 dB), no margin printed there, 15.0 dB at 1 kHz at tt; matched source and sink units reached four corners but cost the settling row at ss_cold (301 to 303 ns), and a follower in each column missed settling at tt (367 ns), doc/notes/window-follower-placement.md.
+- Pending `channel:spec:overshoot`: 6.27 % at sf_cold and 5.20 % at ss_cold (settle bench, extracted amplifier; tt 3.53, ss_hot 2.92, ff_cold 4.13) after the replica current was raised by 8 % for the bandwidth row; 4.83 % at ss_cold before that with the bank, 1.46 % with the amplifier's damping on the first bias cell; doc/notes/compensation.md and doc/notes/bandwidth-bank.md.
+- Pending `channel:spec:crosstalk`: 98.8 nA at sf_cold and 74.0 nA at ff_cold (array bench, extracted amplifier; tt 34.8, ss_hot 38.6, ss_cold 22.7), where the shared window follower has little or no loop gain left with 64 columns on repm (row window_phase_margin_64), doc/notes/array.md.
+- Pending `channel:spec:psrr_100k`: 42.0 nA at sf_cold and 41.7 nA at ss_cold (psrr bench, extracted amplifier; tt 34.5, ss_hot 39.4, ff_cold 34.3); 5 pF from the rebuilt dark-source gate vbp to vdd brought every corner under 20 nA in small-signal runs but starts the column 10 us late, doc/notes/supply-rejection.md and doc/notes/bank-supply-rejection.md.
+- Pending `channel:spec:psrr_1m`: 55.4 nA at ss_cold (psrr bench, extracted amplifier; tt 49.5, ss_hot 44.4, ff_cold 48.5, sf_cold 55.3) with RF over an n-well on vdd and a 70 fF cancellation capacitor from vdd to col; four attempts in doc/notes/supply-rejection.md.
 - Pending `bank64`: the whole-bank run (make bank64, 64 whole columns at tt, outside CI) was stopped after 36 minutes at the start of its transient with 14 GB of memory on the sparse solver; it now runs on KLU and has not been repeated, doc/notes/array.md.
 - Pending `schematics`: bank.sch, column_bias.sch and trim_dac.sch connect their devices by labels on every pin (trim_dac.sch typed out by xschem/gen/trim_dac.py, the other two typed by a script and edited since); they are to be redrawn so that the topology reads.
 

@@ -33,7 +33,7 @@ Figures at tt (schematic cells, extracted amplifier, `signoff sim`):
 | cascode-gate stack | | 0.2, in read mode as well |
 | whole channel | 183.3 | 167.6 |
 
-Read mode rose by the stack's 0.2 uA, to 159.0 uA, and the own row supply_column to 67.53 uA against 67.7.
+Read mode rose by the stack's 0.2 uA, to 159.0 uA, and the own row supply_column to 67.53 uA against 67.7. The whole sign-off run of commit f1ea33a (`.ci/run` on a clean clone) gives the same figures, and the offset row reads -0.934 uA at worst over its 30 samples, 5 of them outside plus or minus 0.6 uA, on a new draw of the samples.
 
 ## Review of the change
 
