@@ -46,7 +46,7 @@ The changed plan was reviewed from the specification and the plan alone before i
 ## What failed on the way
 
 - With the latch on vlogic and a 4/0.5 tail switch, the first preamplifier's outputs rested near 1.85 V, above vlogic. The latch's internal nodes fell before its NMOS pair turned on, and the coupling through that pair resolved the wrong sign at tt. A current-limiting 0.42/4 tail fixed the sign but took about 25 ns at ss_hot, long enough for the kickback to reverse a 5 mV input. The diode loads now rest at 1.25 to 1.98 V (1.66 V at tt), and the wide tail switch works at every corner.
-- The first cascode-gate source was a single 0.7/20 on vbp, switched with cal. Its channel charge moved vbp by 3.6 mV at each change of cal. The channel bench at tt then settled the first row after calibration in 795 ns, on a tail of the dark level. The source now runs in both modes. In the same bench vbp moves by about 0.1 mV when cal falls, and that row settles in 219 ns.
+- The first cascode-gate source was a single 0.7/20 on vbp, switched with cal. Its channel charge moved vbp by 3.6 mV when cal fell. The channel bench at tt then settled the first row after calibration in 795 ns, on a tail of the dark level. The source now runs in both modes. In the same bench vbp moves by about 0.1 mV when cal falls, and that row settles in 219 ns.
 
 ## Costs
 
@@ -60,4 +60,4 @@ Comparator bench at the five corners, schematic (`signoff sim signoff/channel.to
 
 The trip point's spread over 30 mismatch samples at tt, in the same bench of the comparator alone, is 1.68 mV sigma against 1.78 mV for the first comparator. These runs were outside the sign-off.
 
-The preamplifier now needs about 250 ns after cal rises before its outputs settle, because the 2.5 uA tail must discharge the pair's source and drains from vdd. trim_sar's first strobe comes 400 ns after cal.
+The preamplifier now needs about 250 ns after cal rises before its outputs settle, because the 2.5 uA tail must discharge the pair's source and drains from vdd. trim_sar's first strobe comes 500 ns after cal rises. The comparator bench reads the current into inp 250 to 340 ns after en, before its first strobe at 350 ns, so its input_cal_na (21 to 55 nA over the corners) still carries that start-up on top of the half-LSB sink. The model's comparator deck reads its sink 300 to 390 ns after en in the same way, and the model row holds at 0 codes at tt and 1 code at ss_hot.
