@@ -62,8 +62,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 0 0 1 {name=MCN W=10 L=1 nf=1 model=nfe
 T {cascode keeps
 kickback off inn} 1300 35 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 -260 0 1 {name=MLA W=1.6 L=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
-T {gain near 7 with a
-15 ns pole at 1.25 uA} 1050 -340 0 0 0.16 0.16 {}
+T {gain near 7 at 1.25 uA, settled
+from one trial to the next} 1030 -340 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 -260 0 0 {name=MLB W=1.6 L=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 T {13 um2 for
 0.7 mV at the input} 1160 -340 0 0 0.16 0.16 {}
@@ -87,12 +87,12 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2920 200 0 1 {name=MS2 W=4 L=1 nf=1 model=nf
 T {offset divided
 by preamp gain} 2960 240 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2680 50 0 0 {name=MS3 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
-T {latch NMOS pair,
-L = 1 for matching} 2520 85 0 0 0.16 0.16 {}
+T {latch NMOS pair, short
+for speed at 1.6 V, -40 C} 2500 85 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2920 50 0 1 {name=MS4 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2680 -150 0 0 {name=MS5 W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
-T {latch PMOS pair,
-L = 1 for matching} 2520 -115 0 0 0.16 0.16 {}
+T {latch PMOS pair, short
+for speed at 1.6 V, -40 C} 2500 -115 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2920 -150 0 1 {name=MS6 W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -300 0 0 {name=MR1 W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 T {reset to vlogic while strobe is low} 2160 -190 0 0 0.16 0.16 {}
