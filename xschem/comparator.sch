@@ -41,7 +41,7 @@ take the dark level} 260 210 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 200 0 0 {name=MNO W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 T {holds tail off
 in read mode} 560 250 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -50 0 0 {name=MKC W=10 L=3 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -50 0 0 {name=MKC W=30 L=3 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 T {holds ncg
 against kickback} 700 10 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 200 0 0 {name=MKB W=2 L=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
