@@ -35,8 +35,8 @@ The figures come from `signoff run signoff/channel.toml`, in which the amplifier
 | overshoot of a full-scale step, % of the step | 3.53 | 6.27 (sf_cold), missed | 5 | settle, extracted amp |
 | recovery after 1 us at +10 uA, ns | 217 | 293 (ss_hot) | 300 | overrange, extracted amp |
 | input-branch current after supply ramp, uA (reference with the supply, and 5 us late) | 5.16, 5.16 | 4.60 (sf_cold) | 3.5 to 7.0 | startup, extracted amp |
-| offset after calibration, uA | -0.397 | -0.934 (tt, 30 samples), missed | -0.6 to 0.6 | cal, extracted amp with trim_sar in d_cosim |
-| offset after calibration at the corners without mismatch, uA | -0.397 | 1.172 (ss_cold), missed | -0.6 to 0.6 | cal, as above |
+| offset after calibration, uA | -0.398 | -0.935 (tt, 30 samples), missed | -0.6 to 0.6 | cal, extracted amp with trim_sar in d_cosim |
+| offset after calibration at the corners without mismatch, uA | -0.398 | 1.171 (ss_cold), missed | -0.6 to 0.6 | cal, as above |
 | offset before trim, uA, 30 samples | sigma 1.070, missed | -2.12 to 1.98 | sigma at most 1.0 (stretch) | cal, extracted amp |
 | supply current, one column with a bank of its own, uA | 159.0 | | 170 (tt only) | supply, extracted amp |
 | supply current while calibrating (cal high, no row selected, strobe at 10 MHz), one column with a bank of its own, uA | 167.6 | | 170 (tt only) | supply, extracted amp |
@@ -54,7 +54,7 @@ The figures come from `signoff run signoff/channel.toml`, in which the amplifier
 | window follower phase margin with 64 columns on repm, degrees | 101 | no loop gain at ss_hot and sf_cold, missed | at least 60 | window_loop, extracted amp |
 | model's calibrated code against the transistors', worst of 5 known currents, codes | 0 | 1 (ss_hot) | 1 | model: model, against extracted amp with trim_sar in d_cosim |
 | rms column offset over the model's 256-column frame before trim, uA | 1.069 | 1.680 (ss_cold) | printed | model, columns from mismatch samples with extracted amp |
-| rms column offset over the same frame after calibration, uA | 0.463 | 1.177 (ss_cold), missed | 0.6 (own row) | model, as above |
+| rms column offset over the same frame after calibration, uA | 0.447 | 1.184 (ss_cold), missed | 0.6 (own row) | model, as above |
 | failures of the logic bench | 0 | | 0 | logic: RTL and model in Icarus |
 | outputs unknown after reset | 0 | | 0 | logic: RTL in Icarus |
 | route and antenna violations of trim_sar | 0 | | 0 | flow: routed layout |

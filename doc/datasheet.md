@@ -3,7 +3,7 @@
 
 orrery-column is a current-mode column readout channel for a 3.3 V automotive camera sensor on SKY130. A class AB push-pull current amplifier of gain 8 takes the column current of a three-transistor pixel, less a 5 uA dark level, and drives a 20 kOhm load at a mid-rail reference. Its offset is trimmed during frame blanking by a 6-bit current DAC, a StrongARM comparator and a SAR state machine at 1.8 V.
 
-The figures below come from one sign-off run of each configuration, `signoff run signoff/channel.toml` and `signoff run signoff/amp.toml`, on the tree of commit f1ea33a. In the channel's runs the amplifier is simulated from its extracted layout (capacitance only) and every other cell from its schematic, with estimated wire loads. The model rows come from the real-number model, whose parameters are taken from block runs at the same corner. Each row names its source.
+The figures below come from one sign-off run of each configuration, `signoff run signoff/channel.toml` and `signoff run signoff/amp.toml`, on the tree of commit 2977be1. In the channel's runs the amplifier is simulated from its extracted layout (capacitance only) and every other cell from its schematic, with estimated wire loads. The model rows come from the real-number model, whose parameters are taken from block runs at the same corner. Each row names its source.
 
 ## Block diagram
 
@@ -73,7 +73,7 @@ Rows of the specification:
 | peaking | 0 | 0 | 0.0219 | max 1.0 | dB | 5 corners | schematic, amp extracted | met on the extracted amplifier |
 | to 0.1% of each step among -5, 0 and +5 uA with 1 ns edges, worst step | 181 | 223 | 276 | max 300 | ns | 5 corners | schematic, amp extracted | met on the extracted amplifier |
 | input-branch quiescent current 10 us after a supply ramp from 0 | 4.6 | 5.16 | 5.37 | min 3.5, max 7.0 | uA | 5 corners | schematic, amp extracted | met on the extracted amplifier |
-| output offset after calibration, on schematic transistors with the logic | -0.934 | -0.32 | 0.404 | min -0.6, max 0.6 | uA | 30 samples at tt | schematic, amp extracted | missed on the extracted amplifier |
+| output offset after calibration, on schematic transistors with the logic | -0.935 | -0.32 | 0.403 | min -0.6, max 0.6 | uA | 30 samples at tt | schematic, amp extracted | missed on the extracted amplifier |
 | output offset before trim, reported against the DAC range | -2.12 | -0.0016 | 1.98 | min -4.0, max 4.0 | uA | 30 samples at tt | schematic, amp extracted | met (stretch) on the extracted amplifier |
 | vdd current in read mode at zero input, pixel current excluded | 159 | 159 | 159 | max 170 | uA | tt | schematic, amp extracted | met on the extracted amplifier |
 | current from every supply during calibration in blanking: cal high, no row selected, strobe at 10 MHz, averaged over whole strobe periods; iref included | 168 | 168 | 168 | max 170 | uA | tt | schematic, amp extracted | met on the extracted amplifier |
@@ -92,7 +92,7 @@ The model's fixed-pattern noise over a 256-column frame, printed and not judged:
 | parameter | min | typ | max | limit | unit | over | source | status |
 |---|---|---|---|---|---|---|---|---|
 | rms column offset over the model's 256-column frame, before trim | 1.05 | 1.07 | 1.68 |  | uA | 5 corners | model | recorded as a goal, with no bound |
-| rms column offset over the same frame, after calibration | 0.406 | 0.463 | 1.18 |  | uA | 5 corners | model | recorded as a goal, with no bound |
+| rms column offset over the same frame, after calibration | 0.418 | 0.447 | 1.18 |  | uA | 5 corners | model | recorded as a goal, with no bound |
 
 The offset before trim now holds the read-mode dark level's spread through the bank, which the calibration can't see, so its sigma over the 30 samples overstates what the trim DAC's range of plus and minus 3.94 uA has to cover. The offset rows after calibration miss for the same reason, and stand in the pending list below.
 
@@ -105,9 +105,9 @@ Rows that the design adds to hold its blocks:
 | largest overshoot of the load current past its settled operating point after the full-scale steps, -5 to +5 and +5 to -5 uA with 1 ns edges | 2.92 | 3.53 | 6.27 | max 5 | % of the step | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
 | after 1 us at +10 uA input (out clipped), from the step to 0 or to -5 uA until the load current stays within 40 nA of its settled operating point, worse step | 173 | 217 | 293 | max 300 | ns | 5 corners | schematic, amp extracted | met on the extracted amplifier |
 | largest distance of the output from its settled operating point over the last tenth of each settle plateau, as a share of the 0.1 % band | 9.63e-05 | 0.000188 | 0.00253 | max 0.1 | of the band | 5 corners | schematic, amp extracted | met on the extracted amplifier |
-| change of the tracked deviation of each row between its last 0.3 us and the 0.3 us a microsecond earlier, as a share of the 0.1 % band | 0.0386 | 0.0411 | 0.11 | max 0.1 | of the band | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
+| change of the tracked deviation of each row between its last 0.3 us and the 0.3 us a microsecond earlier, as a share of the 0.1 % band | 0.0391 | 0.0411 | 0.11 | max 0.1 | of the band | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
 | amplifier and trim DAC together at -5 and +5 uA input, from a 10 Hz point with vmid driven, the smaller; the plan's budget over the swing | 0.554 | 3.17 | 3.49 | min 5 | MOhm | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
-| largest disturbance on out from the strobe edges, through the preamplifier | 0.164 | 0.541 | 0.736 | max 1.0 | mV | 5 corners | schematic | met on the schematic |
+| largest disturbance on out from the strobe edges, through the preamplifier | 0.0958 | 0.279 | 0.368 | max 1.0 | mV | 5 corners | schematic | met on the schematic |
 | 1.8 V to 3.3 V shifter, input to output at 50%, into 30 fF; well inside the 50 ns strobe | 1.05 | 1.42 | 2.04 | max 10 | ns | 5 corners | schematic | met on the schematic |
 | trim DAC differential nonlinearity, so that the search is monotonic; a step of the wrong sign reads above 1 LSB | 0.0698 | 0.154 | 0.288 | max 0.5 | LSB | 30 samples at tt | schematic | met on the schematic |
 | trim DAC at codes 0, 32 and 63, smallest resistance between neighbouring 147 mV levels of out over vmid - 1.03 V to vmid + 1.03 V | 49.3 | 90 | 95.7 | min 5 | MOhm | 5 corners | schematic | met on the schematic |
@@ -122,9 +122,9 @@ Rows that the design adds to hold its blocks:
 | most positive residue over the same six calibrations | 36.5 | 43.8 | 58.3 | max 80 | nA | 5 corners | schematic | met on the schematic |
 | loop gain of the window follower that holds the replica common node, broken at its sense input | 104 | 106 | 110 | min 60 | deg | 5 corners | schematic, amp extracted | met on the extracted amplifier |
 | sigma of the offset before trim over the 30 samples; at 1.0 uA about 2 % of 256-column frames hold a column outside the trim range | 1.07 |  | 1.07 | max 1.0, (sigma) | uA | tt | schematic, amp extracted | missed (stretch) on the extracted amplifier |
-| output offset after calibration at every corner without mismatch, read with cal low and exactly 5 uA sunk from the column | -0.652 | -0.397 | 1.17 | min -0.6, max 0.6 | uA | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
+| output offset after calibration at every corner without mismatch, read with cal low and exactly 5 uA sunk from the column | -0.653 | -0.398 | 1.17 | min -0.6, max 0.6 | uA | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
 | rms column offset before trim over the model's 256-column frame, whose columns are mismatch samples of the blocks | 1.05 | 1.07 | 1.68 | max 1.0 | uA | 5 corners | model | missed (stretch) on the model |
-| rms column offset after calibration over the model's 256-column frame, below 0.6 uA when every column meets the offset row | 0.406 | 0.463 | 1.18 | max 0.6 | uA | 5 corners | model | missed on the model |
+| rms column offset after calibration over the model's 256-column frame, below 0.6 uA when every column meets the offset row | 0.418 | 0.447 | 1.18 | max 0.6 | uA | 5 corners | model | missed on the model |
 | calibrated code against the code at which out crosses vmid in a static sweep of the channel | 0 | 0 | 1 | max 1 | codes | 5 corners | schematic, amp extracted | met on the extracted amplifier |
 | three whole columns stepping together among -5, 0 and +5 uA with 1 ns edges beside 60 stand-in columns on one bank, worst settling to 0.1 % of each step against settled operating points | 234 | 288 | 294 | max 300 | ns | 5 corners | schematic, amp extracted | met on the extracted amplifier |
 | load current of a quiet column at the far end of the bank, largest distance from its value before the others' step, from 300 ns after the step to the next one | 22.7 | 34.8 | 98.8 | max 40 | nA | 5 corners | schematic, amp extracted | missed on the extracted amplifier |
@@ -163,9 +163,9 @@ The drawn amplifier alone (`signoff run signoff/amp.toml`, with DRC and LVS of i
 - `crosstalk` (load current of a quiet column at the far end of the bank, largest distance from its value before the others' step, from 300 ns after the step to the next one): missed on the extracted amplifier.
 - `psrr_100k` (load current peak to peak for 10 mV peak at 100 kHz on vdd and vddi, zero input, read over two periods after the window filter has settled): missed on the extracted amplifier.
 - `psrr_1m` (load current peak to peak for 10 mV peak at 1 MHz on vdd and vddi, zero input, read over four periods): missed on the extracted amplifier.
-- Pending `channel:spec:offset`: -0.934 uA at tt sample 29, 5 of the 30 samples outside plus or minus 0.6 uA (cal bench, extracted amplifier, trim_sar in d_cosim); the calibration runs with the dark level steered out of the column, and the dark level now copies the bank's column output through the column's P diode, whose ratio to the 5 uA reference moves by -2 to +3 % over the corners and carries the outputs' mismatch, all untrimmed; 0.340 uA worst with the first bias cell, doc/notes/bank-dark-matching.md.
-- Pending `channel:spec:offset_corners`: 1.172 uA at ss_cold and -0.652 uA at ss_hot (cal bench without mismatch; tt -0.397, ff_cold 0.101, sf_cold 0.272): the calibrated code is within one of the static sweep's (row trim_code), the read-mode dark level through the bank is 3.1 % high at ss_cold and 2.1 % low at ss_hot, doc/notes/bank-dark-matching.md.
-- Pending `channel:spec:model_fpn_after`: 1.177 uA at ss_cold (model bench; tt 0.463), the same untrimmed dark level through the bank as the offset rows, doc/notes/bank-dark-matching.md.
+- Pending `channel:spec:offset`: -0.935 uA at tt sample 29, 5 of the 30 samples outside plus or minus 0.6 uA (cal bench, extracted amplifier, trim_sar in d_cosim); the calibration runs with the dark level steered out of the column, and the dark level now copies the bank's column output through the column's P diode, whose ratio to the 5 uA reference moves by -2 to +3 % over the corners and carries the outputs' mismatch, all untrimmed; 0.340 uA worst with the first bias cell, doc/notes/bank-dark-matching.md.
+- Pending `channel:spec:offset_corners`: 1.171 uA at ss_cold and -0.653 uA at ss_hot (cal bench without mismatch; tt -0.398, ff_cold 0.101, sf_cold 0.271): the calibrated code is within one of the static sweep's (row trim_code), the read-mode dark level through the bank is 3.1 % high at ss_cold and 2.1 % low at ss_hot, doc/notes/bank-dark-matching.md.
+- Pending `channel:spec:model_fpn_after`: 1.184 uA at ss_cold (model bench; tt 0.447), the same untrimmed dark level through the bank as the offset rows, doc/notes/bank-dark-matching.md.
 - Pending `channel:spec:channel_residual`: 0.110 of the band at ss_hot (channel bench, extracted amplifier; the others 0.039 to 0.056): the last microsecond of a row still drifts, with the shared window follower at its rail at ss_hot (row window_phase_margin_64).
 - Pending `channel:spec:amp_output_resistance`: 0.554 MOhm at ss_hot on the extracted amplifier with the bank and the damped amplifier (tt 3.17; 0.675 at ss_hot with the first bias cell; budget 5); the swing end leaves 25 to 35 mV of saturation per device at 125 C, three attempts in doc/notes/amp-output-resistance.md.
 - Pending `channel:spec:window_phase_margin_64`: the shared window follower (14 uA tail) carries the other 63 columns' replica sinks, whose drain conductance and source-sink difference at vgp near 0.2 V outweigh its gm: no loop gain left at ss_hot (-11.4 dB) and sf_cold (-5.8 dB), no margin printed there, 15.0 dB at 1 kHz at tt; matched source and sink units reached four corners but cost the settling row at ss_cold (301 to 303 ns), and a follower in each column missed settling at tt (367 ns), doc/notes/window-follower-placement.md.

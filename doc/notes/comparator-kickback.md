@@ -6,4 +6,4 @@ We added a MOS capacitor of 9 um2 on ncas (and a small one on nbias) and halved 
 
 The ncas capacitor slowed the bias start-up when en rose, since ncas discharged in read mode and recharged from the 2 uA branch. A first try with 36 um2 brought the disturbance down to 0.16 mV, but ncas was still 3 mV short of its final value 300 ns after en rose at ss_hot. With 9 um2 ncas was within 1 mV of its final value 250 ns after en at tt and ss_hot, and the first strobe, 350 ns after en, decided correctly in all 30 mismatch samples at tt.
 
-The present comparator holds its cascode gate at vdd in read mode and lets it fall into place when en rises. With a 2.5 uA preamplifier and 30 um2 on that gate it reads 0.54 mV at tt and 0.74 mV at ff_cold (doc/notes/comparator-calibration-supply.md).
+The present comparator holds its cascode gate at vdd in read mode and lets it fall into place when en rises. With a 2.5 uA preamplifier and 90 um2 on that gate it reads 0.28 mV at tt and 0.37 mV at ff_cold (doc/notes/comparator-calibration-supply.md).

@@ -53,3 +53,5 @@ The script prints one line per judged row (crossing, bench, figure, value, limit
 The DAC, comparator, shifter and sar rows were met at every crossing, and level_up at fs, 3.6 V, -40 C with 1.6 V logic switches in 1.25 ns. Before the fixes the first cut missed settling at sf 3.0 V -40 C (372 ns), sf 3.0 V 125 C (314 ns), fs 3.0 V 125 C (312 ns) and ff 3.0 V 125 C with high resistors (393 ns, linearity 0.651 %).
 
 The ac bench is not among the shortest benches and was not run at the crossings, so the bandwidth there rests on the sign-off corners.
+
+After the comparator changed for the supply current while calibrating (doc/notes/comparator-calibration-supply.md), `tclsh scripts/crossings.tcl comparator sar` ran those two benches again at the eight crossings. All 16 runs gave their values and every row was met: the kickback reads 0.09 to 0.67 mV (sf_3v0_hot) and the residue over one LSB -63.5 to 58.8 nA. The other benches were not run again at the crossings.
