@@ -42,8 +42,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 200 0 0 {name=MNO W=1 L=0.5 nf=1 model=n
 T {holds tail off
 in read mode} 560 250 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -50 0 0 {name=MKC W=30 L=3 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
-T {holds ncg
-against kickback} 700 10 0 0 0.16 0.16 {}
+T {90 um2 holds ncg against
+kickback at 125 C} 700 10 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 200 0 0 {name=MKB W=2 L=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 T {holds nbias
 against kickback} 700 250 0 0 0.16 0.16 {}
